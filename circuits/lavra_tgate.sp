@@ -1,6 +1,15 @@
-.subckt lavra_tgate a b en vdda vss wn=1u wp=2u l=0.13u
-xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ first cut, gate inverter
-xinvp enb en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn a en b vss sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
-xp a enb b vdda sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
+* Defaults are the input gate. At 0.2 um the pair reaches 3 kOhm at mid-rail at slow_cold with the least
+* gate area, because this kit's threshold falls with length while the channel charge grows with it.
+* Both devices use two fingers with b on the shared middle diffusion, so b is the side to put on a plate.
+* A slowed turn-off edge was not kept: 3 ns edges took only a third off the input gate's injection slope,
+* and the same cell releases the comp_in reset, where a slow release would defeat the break-before-make.
+.subckt lavra_tgate a b en vdda vss wn=7u wp=11u l=0.2u
+
+* GATE INVERTER
+xinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS on with the NMOS
+xinvp enb en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS off 0.18 ns after en at slow_cold
+
+* SWITCH
+xn a en b vss sg13_lv_nmos w={wn} l={l} ng=2 ad={wn*0.34u} pd={2*wn+1.36u} as={wn*0.19u} ps={wn+0.76u}
+xp a enb b vdda sg13_lv_pmos w={wp} l={l} ng=2 ad={wp*0.34u} pd={2*wp+1.36u} as={wp*0.19u} ps={wp+0.76u}
 .ends lavra_tgate

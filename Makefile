@@ -1,0 +1,62 @@
+# LAVRA build, tests and sign-off
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/lavra.toml
+
+RTL := rtl/lavra_sar.sv rtl/lavra_ctrl.sv
+COSIM := build/rtl/lavra_cosim.vvp
+STIMULI := build/stimulus/fast.inc build/stimulus/precise.inc build/stimulus/modes.inc
+
+.PHONY: all rtl stimulus unit rtl-test test signoff check convert gate clean
+
+all: rtl stimulus
+
+# LOGIC FOR THE WHOLE-CIRCUIT DECKS
+rtl: $(COSIM)
+
+$(COSIM): benches/lavra_cosim.v $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s lavra_cosim -o $@ benches/lavra_cosim.v $(RTL)
+
+# STIMULI FROM THE KNOWN INPUTS
+stimulus: $(STIMULI)
+
+build/stimulus/%.inc: tests/cases/%.txt benches/stimulus.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/stimulus.py $* > $@.tmp && mv $@.tmp $@
+
+# PROJECT TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test: build/rtl/lavra_ctrl_tb.vvp
+	vvp -n $<
+
+build/rtl/lavra_ctrl_tb.vvp: tests/rtl/lavra_ctrl_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s lavra_ctrl_tb -o $@ tests/rtl/lavra_ctrl_tb.sv $(RTL)
+
+test: unit rtl-test
+
+# SIGN-OFF
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+check:
+	bash scripts/check.sh
+
+# CONVERSION AT THE TYPICAL CORNER
+convert: all
+	$(SIGNOFF) sim $(CONFIG) fast --corner tt
+	$(SIGNOFF) sim $(CONFIG) precise --corner tt
+
+# INPUT GATE AT EACH CORNER
+gate:
+	@mkdir -p build/gate
+	for corner in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) gate --corner $$corner | tee build/gate/$$corner.txt; \
+	done
+
+clean:
+	rm -rf build

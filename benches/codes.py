@@ -1,0 +1,101 @@
+"""Code error of a whole-circuit run against the known inputs.
+
+Reads the codes that the logic wrapper logged (codes.txt in the run folder) and
+the known inputs of the bench (tests/cases/BENCH.txt), and prints
+code_error_lsb: the largest |code - floor(vin x 2^N / vdda)|, where a missing or
+extra code, or one from the wrong half or mode, counts as full scale.
+"""
+import math
+import os
+import sys
+
+BITS = {"fast": 7, "precise": 8}
+HALVES = {"a": 0, "b": 1}
+
+
+class BadInput(Exception):
+    pass
+
+
+def read_inputs(path):
+    inputs = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            if len(words) != 3 or words[0] not in BITS or words[1] not in HALVES:
+                raise BadInput(f"{path}:{number}: expected 'mode half fraction', got {line.strip()!r}")
+            fraction = float(words[2])
+            if not 0.0 <= fraction <= 1.0:
+                raise BadInput(f"{path}:{number}: fraction {fraction} outside 0 to 1")
+            inputs.append((words[0], HALVES[words[1]], fraction))
+    if not inputs:
+        raise BadInput(f"{path}: no inputs")
+    return inputs
+
+
+def read_codes(path):
+    """Lines 'time_ns code half mode', mode 0 fast and 1 precise."""
+    codes = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                time_ns, code, half, mode = float(words[0]), int(words[1]), int(words[2]), int(words[3])
+            except (ValueError, IndexError):
+                raise BadInput(f"{path}:{number}: expected 'time_ns code half mode', got {line.strip()!r}") from None
+            if len(words) != 4 or mode not in (0, 1) or half not in (0, 1) or not 0 <= code < 256:
+                raise BadInput(f"{path}:{number}: out of range: {line.strip()!r}")
+            codes.append((time_ns, code, half, ("fast", "precise")[mode]))
+    return codes
+
+
+def ideal_code(mode, fraction):
+    bits = BITS[mode]
+    return min(math.floor(fraction * 2 ** bits), 2 ** bits - 1)
+
+
+def code_errors(inputs, codes):
+    """Error of each input in LSB of its own mode, in order."""
+    errors = []
+    for index, (mode, half, fraction) in enumerate(inputs):
+        full_scale = 2 ** BITS[mode]
+        if index >= len(codes):
+            errors.append(full_scale)
+            continue
+        _, code, got_half, got_mode = codes[index]
+        if got_mode != mode or got_half != half:
+            errors.append(full_scale)
+        else:
+            errors.append(abs(code - ideal_code(mode, fraction)))
+    for _ in codes[len(inputs):]:
+        errors.append(max(2 ** BITS[mode] for mode, _, _ in inputs))
+    return errors
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("fast", "precise", "modes"):
+        print("usage: codes.py fast|precise|modes", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        inputs = read_inputs(os.path.join("tests", "cases", argv[1] + ".txt"))
+        codes = read_codes(os.path.join(folder, "codes.txt"))
+    except (OSError, BadInput) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    errors = code_errors(inputs, codes)
+    for index, error in enumerate(errors):
+        if index < len(inputs) and index < len(codes):
+            mode, _, fraction = inputs[index]
+            print(f"input {index}: {mode} {fraction:.6f} ideal {ideal_code(mode, fraction)} code {codes[index][1]}")
+    print(f"codes_logged = {len(codes)}")
+    print(f"code_error_lsb = {max(errors)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and again later by a second
+reading (S1 to S3). Every figure in a failing case below is a hand estimate, not a simulation, unless
+the last column names a run. Severity is *serious* where a row of the specification fails without the
+fix, and *minor* otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Precise mode at slow_cold, vin at precise code 193: the plan's joined plates moved apart after the
+       first decision, and charge crossing two unequal muxes left comp_in about 12 mV low at the next
+       decision, two codes low.
+     - serious
+     - Superseded by S3. Array B now holds vref on the comparator's reference input and only array A
+       switches, apart from the last half-unit step, so no charge has to cross between the plates.
+     - ``precise`` bench (``precise_codes``), which prints ``residue_max_mv``, the comparator input
+       difference before each last decision.
+   * - R2
+     - Fast_hot, code 2 followed by any input: restoring precise-mode moves while the plates floated drove
+       top_b to about -0.64 V and forward-biased junctions.
+     - serious
+     - Each array reverses only its own moves, so each plate returns to its own last sample, inside the
+       rails. comp_in is reset to vref whenever no mux is closed.
+     - ``precise`` and ``modes`` benches, which print ``plate_min_v`` and ``plate_max_v``;
+       ``modes_typical``.
+   * - R3
+     - Precise mode, fast_hot, vin 2 LSB above 0: injection of a 0.5 um input gate is about -11 mV on the
+       plate, code 0 against 2.
+     - serious
+     - Shortest length that conducts, sized for R_on and injection together; the linear part of injection
+       is absorbed by the termination. A switched-well gate is held in reserve.
+     - ``gate`` bench at three corners (design notes); known inputs within 2 LSB of both ends in ``fast``
+       and ``precise``.
+   * - R4
+     - Slow_cold, trim 0: comparator kickback into comp_in behind about 3 kOhm read as a fixed 6 mV offset.
+     - serious
+     - comp_in and comp_ref carry the same three switches each, vref reaches comp_ref through a copy of the
+       mux gate, and the comparator and trim benches load the comparator through a mux and an array.
+     - ``comparator_delay``, ``offset_trimmed``, ``offset_mv`` of the comparator bench.
+   * - R5
+     - The error budget's precise lines summed to 1.15 precise LSB, and the static lines to 0.63 fast LSB
+       against the 0.5 LSB of ``fast_inl``.
+     - serious
+     - Budgets are kept in millivolts per mode at slow_cold, static lines within 0.45 fast LSB. The ideal
+       code is floor(vin x 2^N / vdda).
+     - ``fast_codes``, ``precise_codes``; ``fast_inl`` and ``fast_dnl`` once the model exists (pending).
+   * - R6
+     - A first-stage trim's step moved about four times across corners (5.6 mV at fast_hot).
+     - serious
+     - The trim step is budgeted at each corner. The trim injects a fixed fraction of vdda (see the
+       comparator's notes).
+     - ``trim`` bench at tt in CI; slow_cold and fast_hot runs recorded in the design notes.
+   * - R7
+     - Sweeping all 32 trim codes for every sample would take 38 to 114 core-minutes of CI.
+     - serious
+     - The trim bench searches the sign-magnitude code. Each whole-circuit run stays within 15 minutes.
+     - The CI log, which prints the wall time of each stage.
+   * - R8
+     - R_on was bounded at mid-rail only; at slow_cold the gate is weakest near 0.7 V.
+     - minor
+     - R_on is held from 0 to vdda.
+     - ``gate`` bench.
+   * - R9
+     - Leakage of the held sample was not budgeted (about 17 nA at fast_hot).
+     - minor
+     - A leakage line at fast_hot.
+     - ``gate`` bench (``leak_mv``).
+   * - R10
+     - Clock to output is about 0.5 ns, not 0.3 ns, leaving 1.5 ns of DAC settling at 250 MHz.
+     - minor
+     - The settling line is stated after it. The logic's bridges take clock to output from the kit's
+       Liberty at each corner.
+     - ``fast_codes_250`` (stretch).
+   * - R11
+     - The model's agreement rows need block simulations at the same corner, and benches share no results.
+     - minor
+     - The post scripts of ``fast`` and ``precise`` will run their own block simulations.
+     - ``model_agrees_fast``, ``model_agrees_precise`` (pending until the model exists).
+   * - S1
+     - Fast mode, slow_cold, vin = 1.08 V: if the comp_in reset gate is released 200 ps after the mux
+       closes, about 18 fC leaves the plate, 1.6 LSB before the first decision. Bridge delays in the benches
+       would never show routed skew.
+     - serious
+     - lavra_core has a break-before-make interlock of kit cells: the reset gate's enable is the NOR of both
+       mux requests and both mux enables, and a mux enable is its request AND NOT the reset enable. The
+       reset is no longer an output of the logic, so no skew between logic outputs can open both paths.
+     - ``fast``, ``precise`` and ``modes`` run through the interlock.
+   * - S2
+     - Precise mode, slow_cold: the budget leaves 0.64 mV, and comparator noise of 0.4 mV rms would add
+       1.2 mV at 3 sigma. ngspice devices are silent in transient, so no row would see it.
+     - serious
+     - A noise line of 0.2 mV rms for the comparator, estimated with .noise at each corner and recorded as
+       an estimate. The model will take it as a parameter.
+     - Own row ``comparator_noise`` (``noise`` bench).
+   * - S3
+     - The plan read both arrays on comp_in against vref, a single-ended conversion, while the
+       specification asks for the two arrays as the two sides of a pseudo-differential conversion. A 2 mV
+       disturbance common to both plates moved comp_in by 0.47 precise LSB.
+     - serious
+     - Precise mode now samples vin on A and vref on B. B is read through its own mux on the comparator's
+       reference input, A switches as before, and the last half-unit step is a half-unit capacitor of two
+       units in series, switched on A or B. That capacitor is also each array's termination.
+     - ``precise_codes``, ``modes_typical``.
