@@ -27,9 +27,9 @@ vref_pos ref_source_pos vss {vdd/2}
 rref_pos ref_source_pos vref_pos 1k
 xdecap_pos vref_pos vss cap_cmim w=36.5u l=36.5u
 vcharge_pos charge_pos vss {vdd/2+1m}
-rcharge_pos charge_pos top_a_pos 1e9  $ precharge only, open for the decision
+rcharge_pos charge_pos top_a_pos 1meg  $ precharge source, 1.25 us against the 5 ns run
 xarray_a_pos top_a_pos vss cap_cmim w=28.86u l=28.86u
-rcharge_b_pos ref_source_pos top_b_pos 1e9
+rcharge_b_pos ref_source_pos top_b_pos 1meg
 xarray_b_pos top_b_pos vss cap_cmim w=28.86u l=28.86u
 xmux_a_pos top_a_pos comp_in_pos vdda vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
 xmux_b_pos top_b_pos comp_in_pos vss vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
@@ -49,9 +49,9 @@ vref_neg ref_source_neg vss {vdd/2}
 rref_neg ref_source_neg vref_neg 1k
 xdecap_neg vref_neg vss cap_cmim w=36.5u l=36.5u
 vcharge_neg charge_neg vss {vdd/2-1m}
-rcharge_neg charge_neg top_a_neg 1e9
+rcharge_neg charge_neg top_a_neg 1meg
 xarray_a_neg top_a_neg vss cap_cmim w=28.86u l=28.86u
-rcharge_b_neg ref_source_neg top_b_neg 1e9
+rcharge_b_neg ref_source_neg top_b_neg 1meg
 xarray_b_neg top_b_neg vss cap_cmim w=28.86u l=28.86u
 xmux_a_neg top_a_neg comp_in_neg vdda vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
 xmux_b_neg top_b_neg comp_in_neg vss vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
@@ -71,9 +71,9 @@ vref_trial ref_source_trial vss {vdd/2}
 rref_trial ref_source_trial vref_trial 1k
 xdecap_trial vref_trial vss cap_cmim w=36.5u l=36.5u
 vcharge_trial charge_trial vss {vdd/2+trial}
-rcharge_trial charge_trial top_a_trial 1e9
+rcharge_trial charge_trial top_a_trial 1meg
 xarray_a_trial top_a_trial vss cap_cmim w=28.86u l=28.86u
-rcharge_b_trial ref_source_trial top_b_trial 1e9
+rcharge_b_trial ref_source_trial top_b_trial 1meg
 xarray_b_trial top_b_trial vss cap_cmim w=28.86u l=28.86u
 xmux_a_trial top_a_trial comp_in_trial vdda vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
 xmux_b_trial top_b_trial comp_in_trial vss vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u

@@ -4,8 +4,24 @@
 + sample_a sample_b mux_a mux_b ref_b vref_on dout vdda vddd vss
 
 * INPUT GATES
-xgate_a vin top_a sample_a vdda vss lavra_tgate wn=2u wp=4u l=0.13u
-xgate_b vin top_b sample_b vdda vss lavra_tgate wn=2u wp=4u l=0.13u
+* The cell's default size is the input gate's (plate on pin b).
+xgate_a vin top_a sample_a vdda vss lavra_tgate
+xgate_b vin top_b sample_b vdda vss lavra_tgate
+
+* GAIN COMPENSATION
+* The input gate's diffusion and the linear part of its injection add about
+* 3.5 units of plate capacitance that samples vin but never switches, which
+* shrinks the transfer around vref by about 2.7 percent. Each plate therefore
+* gets a capacitor sampled the other way round: while tracking its plate side
+* sits at a rail and its far side follows vin, and after the sampling instant
+* the plate side joins the plate and the far side goes to the other rail. The
+* two rails sum to twice vref, so this takes the capacitor's value off the
+* sampling capacitance. The capacitor is split in two halves of opposite rails,
+* so the charge of the plate-side wiring cancels instead of adding an offset.
+* The hold switches close only after the tracking switches have opened (two
+* buffer delays, then the NOR).
+xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp
+xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp
 
 * ARRAYS
 xdac top_a top_b
@@ -16,12 +32,14 @@ xdac top_a top_b
 * COMPARATOR INPUT SWITCHES
 * comp_in and comp_ref carry the same three switches each, so kickback and
 * injection reach both comparator inputs alike.
-xmux_a top_a comp_in mux_a_on vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
-xmux_b top_b comp_in mux_b_on vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
-xreset vref comp_in reset_on vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
-xref_a top_a comp_ref vss vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ held off, matches mux_a on top_a
-xref_b top_b comp_ref ref_b vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
-xvref_copy vref comp_ref vref_on vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u
+* 2/3.4 um at 0.2 um settles comp_in near vref at slow_cold in about 2 ns,
+* with the smaller diffusion (pin b) on the plate.
+xmux_a comp_in top_a mux_a_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
+xmux_b comp_in top_b mux_b_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
+xreset vref comp_in reset_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
+xref_a comp_ref top_a vss vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ held off, matches mux_a on top_a
+xref_b comp_ref top_b ref_b vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
+xvref_copy vref comp_ref vref_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
 
 * RESET INTERLOCK
 * A mux closes only once the reset gate's enable has fallen, and the reset
@@ -50,3 +68,25 @@ cw_mux_a mux_a_on vss 2f
 cw_mux_b mux_b_on vss 2f
 cw_reset reset_on vss 2f
 .ends lavra_core
+
+.subckt lavra_core_comp vin top sample vdda vddd vss
+xlow vin top sample sample_n hold hold_n vdda vss vss vdda lavra_core_comp_half
+xhigh vin top sample sample_n hold hold_n vdda vss vdda vss lavra_core_comp_half
+xdelay_1 sample_d1 sample vddd vss sg13g2_buf_1
+xdelay_2 sample_d2 sample_d1 vddd vss sg13g2_buf_1
+xhold hold sample sample_d2 vddd vss sg13g2_nor2_1
+xhold_n hold_n hold vddd vss sg13g2_inv_1
+xsample_n sample_n sample vddd vss sg13g2_inv_1
+.ends lavra_core_comp
+
+.subckt lavra_core_comp_half vin top sample sample_n hold hold_n vdda vss near_rail far_rail
+xtrack_near_n near sample near_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 17 fF to its rail well within a cycle
+xtrack_near_p near sample_n near_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtrack_far far vin sample vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ follows vin within the 35 ns of tracking
+xhold_near near top hold vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ small, its diffusion is on the plate
+xhold_far_n far hold far_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhold_far_p far hold_n far_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcomp near far cap_cmim w=3.3u l=3.3u  $ 1.7 units at tt, half the non-switched excess of the plate
+cw_near near vss 1f
+cw_far far vss 1f
+.ends lavra_core_comp_half
