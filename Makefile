@@ -48,14 +48,16 @@ check:
 
 # CONVERSION AT THE TYPICAL CORNER
 convert: all
-	$(SIGNOFF) sim $(CONFIG) fast --corner tt
-	$(SIGNOFF) sim $(CONFIG) precise --corner tt
+	for bench in fast precise; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  SIGNOFF_VDD=1.2 SIGNOFF_DIR=build/signoff/lavra.sim.$$bench/spec/$$bench/tt $(PYTHON) benches/codes.py $$bench || exit 1; \
+	done
 
 # INPUT GATE AT EACH CORNER
 gate:
 	@mkdir -p build/gate
 	for corner in tt slow_cold fast_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) gate --corner $$corner | tee build/gate/$$corner.txt; \
+	  $(SIGNOFF) sim $(CONFIG) gate --corner $$corner --out build/gate/$$corner | tee build/gate/$$corner.txt || exit 1; \
 	done
 
 clean:

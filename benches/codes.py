@@ -4,9 +4,18 @@ Reads the codes that the logic wrapper logged (codes.txt in the run folder) and
 the known inputs of the bench (tests/cases/BENCH.txt), and prints
 code_error_lsb: the largest |code - floor(vin x 2^N / vdda)|, where a missing or
 extra code, or one from the wrong half or mode, counts as full scale.
+
+For a fast run it also reads the comparator's fast decisions from the deck's
+log (run.log: cmp_delta_I_N, the input difference just before decision N of
+input I, and cmp_dout_I_N, the output captured after it) and prints the
+systematic offset at the run's trim code as the bracket that the decisions
+leave: above the largest difference decided 0 and below the smallest decided 1.
+offset_trim0_mv is its middle and offset_trim0_bracket_mv its width; a negative
+width means the decisions do not agree with any single threshold.
 """
 import math
 import os
+import re
 import sys
 
 BITS = {"fast": 7, "precise": 8}
@@ -76,6 +85,41 @@ def code_errors(inputs, codes):
     return errors
 
 
+def read_decisions(text, vdd):
+    """(input difference in V, decided 1) for each fast decision in a deck's log."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(cmp_(?:delta|dout)_\d+_\d+)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise BadInput(f"garbled measure: {line.strip()!r}") from None
+            if not math.isfinite(values[match[1]]):
+                raise BadInput(f"garbled measure: {line.strip()!r}")
+    decisions = []
+    for name in sorted(values):
+        if name.startswith("cmp_delta_"):
+            other = "cmp_dout_" + name[len("cmp_delta_"):]
+            if other not in values:
+                raise BadInput(f"{name} has no {other}")
+            decisions.append((values[name], values[other] > vdd / 2))
+    if len(decisions) != sum(name.startswith("cmp_dout_") for name in values):
+        raise BadInput("a captured output has no input difference")
+    if not decisions:
+        raise BadInput("the log holds no comparator decisions")
+    return decisions
+
+
+def offset_bracket(decisions):
+    """(low, high): the threshold lies above every difference decided 0 and below every one decided 1."""
+    zeros = [delta for delta, high in decisions if not high]
+    ones = [delta for delta, high in decisions if high]
+    if not zeros or not ones:
+        raise BadInput("every decision went one way, so they bound no threshold")
+    return max(zeros), min(ones)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("fast", "precise", "modes"):
         print("usage: codes.py fast|precise|modes", file=sys.stderr)
@@ -92,6 +136,19 @@ def main(argv):
         if index < len(inputs) and index < len(codes):
             mode, _, fraction = inputs[index]
             print(f"input {index}: {mode} {fraction:.6f} ideal {ideal_code(mode, fraction)} code {codes[index][1]}")
+    if argv[1] == "fast":
+        try:
+            with open(os.path.join(folder, "run.log")) as handle:
+                text = handle.read()
+            vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+            if not math.isfinite(vdd):
+                raise BadInput("SIGNOFF_VDD is not set")
+            low, high = offset_bracket(read_decisions(text, vdd))
+        except (OSError, BadInput, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"offset_trim0_mv = {(low + high) / 2 * 1e3:.4f}")
+        print(f"offset_trim0_bracket_mv = {(high - low) * 1e3:.4f}")
     print(f"codes_logged = {len(codes)}")
     print(f"code_error_lsb = {max(errors)}")
     return 0

@@ -34,7 +34,10 @@ xcore vin vref clk trim0 trim1 trim2 trim3 trim4
 .include ../circuits/lavra_core.sp
 
 * RUN AND MEASURES
-.save i(vvdda) v(vdda) v(xcore.top_a) v(xcore.top_b) v(xcore.comp_in) v(xcore.comp_ref) v(clk)
+* A probe of the comparator's input difference for the decision measures; it
+* drives only its own node.
+eprobe cmp_diff 0 xcore.comp_in xcore.comp_ref 1
+.save i(vvdda) v(vdda) v(xcore.top_a) v(xcore.top_b) v(xcore.comp_in) v(xcore.comp_ref) v(clk) v(dout) v(cmp_diff)
 .tran 20p {t_stop}
 .meas tran ivdda avg i(vvdda) from={t_first} to={t_frames}
 .meas tran vvdda_avg avg v(vdda) from={t_first} to={t_frames}

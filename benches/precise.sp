@@ -35,7 +35,7 @@ xcore vin vref clk trim0 trim1 trim2 trim3 trim4
 
 * RUN AND MEASURES
 .save i(vvdda) v(vdda) v(xcore.top_a) v(xcore.top_b) v(xcore.comp_in) v(xcore.comp_ref) v(clk)
-.tran 20p {t_stop}
+.tran 50p {t_stop}
 .meas tran top_a_min min v(xcore.top_a) from={t_first} to={t_stop}
 .meas tran top_a_max max v(xcore.top_a) from={t_first} to={t_stop}
 .meas tran top_b_min min v(xcore.top_b) from={t_first} to={t_stop}

@@ -16,6 +16,9 @@ FRAME = 16
 HALF_OFFSET = 8        # half B samples this many edges after half A in fast mode
 CODE_LATENCY = {"fast": 8, "precise": 9}
 LAST_DECISION = 8.45   # just before r_8, the last precise decision
+FAST_DECISIONS = 7     # r_1 to r_7 of a fast conversion, at sample edge + n + 0.5
+BEFORE_DECISION = 0.02 # comparator inputs read this many periods before a rising edge
+BEFORE_CAPTURE = 0.05  # comparator output read this many periods before the capturing fall
 MODE_LEAD = 6.5        # the mode pin moves this many edges before the boundary
 PERIOD = {"fast": 5e-9, "precise": 10e-9}
 EDGE = 30e-12          # clock, reset and mode pin transitions
@@ -85,6 +88,21 @@ def residue_measures(inputs, at):
     return lines
 
 
+def decision_measures(inputs, samples):
+    """Comparator input difference just before each fast decision r_n, and the output that
+    the next falling edge captures, for the offset bracket of benches/codes.py. The deck
+    provides cmp_diff, a probe of comp_in - comp_ref (ngspice allows 99 par() calls)."""
+    lines = []
+    for index, (mode, _, _) in enumerate(inputs):
+        if mode != "fast":
+            continue
+        for n in range(1, FAST_DECISIONS + 1):
+            rise = samples[index] + n + 0.5
+            lines.append(f".meas tran cmp_delta_{index}_{n} find v(cmp_diff) at={{{rise - BEFORE_DECISION}*tck}}")
+            lines.append(f".meas tran cmp_dout_{index}_{n} find v(dout) at={{{rise + 0.5 - BEFORE_CAPTURE}*tck}}")
+    return lines
+
+
 def fixed_clock(inputs, samples, last_code):
     lines = []
     levels = [("0", f"{{{inputs[0][2]}*vdd}}")]
@@ -95,7 +113,8 @@ def fixed_clock(inputs, samples, last_code):
     lines.append(f"vvin vin_src 0 pwl({pwl(levels)})")
     lines.append(f".param t_first={{{samples[0]}*tck}} t_frames={{{samples[0] + FRAME * ((last_code - samples[0]) // FRAME)}*tck}}")
     lines.append(f".param t_stop={{{last_code + 2}*tck}}")
-    return lines + residue_measures(inputs, lambda index: f"{{{samples[index] + LAST_DECISION}*tck}}")
+    return (lines + residue_measures(inputs, lambda index: f"{{{samples[index] + LAST_DECISION}*tck}}")
+            + decision_measures(inputs, samples))
 
 
 def varying_clock(inputs, samples, boundaries, last_code):

@@ -1,32 +1,52 @@
+* LAVRA comparator: double-tail sense amplifier, 5-bit sign-magnitude trim, output latch.
+* inp is comp_in, inn is comp_ref; dout rises when inp is above inn by more than the offset.
+* Decides while clk is high, resets while it is low, and dout holds through the reset.
+* Untrimmed offset sigma budget 5 mV, delay at 1 mV under the array load 1.2 ns at most.
 .subckt lavra_comparator inp inn clk trim0 trim1 trim2 trim3 trim4 dout vdda vss
 
 * CLOCK
 xclkb_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ stage-two tail is on within 60 ps of the edge at slow_cold
-xclkb_p clkb clk vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclkb_p clkb clk vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the NMOS for equal edges
 
 * FIRST STAGE
 xtail1 tail clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pulls tail below 0.1 V within 0.1 ns
 xin_p fn inp tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ long for the lower threshold at 0.54 V common mode, 4 um2 for 2.8 mV pair sigma
 xin_n fp inn tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ same as xin_p
 xpre_p fn clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ recharges fn well within the 2.5 ns reset
-xpre_n fp clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpre_n fp clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ same as xpre_p
+* The clock edge through these returns the charge that the falling tail and fn
+* pull from each input. The kick is common, but it crosses the mux and its
+* copy, whose on-resistances differ by their mismatch: without them the
+* untrimmed sigma was 7.3 mV, with them 4.2 mV (8 samples at tt). MIM, since
+* MOS capacitors added their own threshold mismatch at 0.45 mV per mV.
+xcancel_p clk inp cap_cmim w=2u l=2u  $ about 6 fF; 2.5 um overshoots the systematic offset to -0.7 mV
+xcancel_n clk inn cap_cmim w=2u l=2u  $ same as xcancel_p
 
 * SECOND STAGE
-xtail2 t2 clkb vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ strong tail so the latch pair sets the decision
-xlatch_pp outp outn t2 vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatch_pn outn outp t2 vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail2 t2 clkb vdda vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ strong tail so the latch pair sets the decision
+xlatch_pp outp outn t2 vdda sg13_lv_pmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ at 0.13 um a 2 nm length draw moved the offset 4.6 mV; 0.25 um keeps 0.94 ns at slow_cold
+xlatch_pn outn outp t2 vdda sg13_lv_pmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ same as xlatch_pp
 xlatch_np outp outn vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.26 um for the lower threshold near mid-rail at 1.08 V
-xlatch_nn outn outp vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhold_p outp fn vss vss sg13_lv_nmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ holds outp low until fn has integrated
-xhold_n outn fp vss vss sg13_lv_nmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xlatch_nn outn outp vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same as xlatch_np
+xhold_p outp fn vss vss sg13_lv_nmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ holds outp low until fn has integrated; 0.4 mV per mV of its threshold
+xhold_n outn fp vss vss sg13_lv_nmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ same as xhold_p
 
 * OUTPUT LATCH
-xset setb outp vdda vss sg13g2_inv_1
-xreset resetb outn vdda vss sg13g2_inv_1
-xq dout setb doutb vdda vss sg13g2_nand2_1
-xqb doutb resetb dout vdda vss sg13g2_nand2_1
+* outp high raises dout, outn high lowers it, and while both are low in reset
+* the keeper holds the last answer for the logic's sampling edge.
+xset setb outp vdda vss sg13g2_inv_1  $ kit cell, one unit load on outp
+xreset resetb outn vdda vss sg13g2_inv_1  $ matches xset's load on outn
+xraise dout setb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ overrides the keeper in under 50 ps
+xlower dout outn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ half xraise's width for the same strength
+xlower_match vss outp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ dummy: the same gate load on outp as xlower puts on outn
+xhold doutb dout vdda vss sg13g2_inv_1  $ keeper's inverter, also the output's unit load
+xkeep_p dout doutb vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak keeper, a tenth of xraise
+xkeep_n dout doutb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak keeper, a fifth of xlower
 
 * TRIM DECODE
+* Each enabled bit drives its injectors low when clk rises, on fn when trim4 is
+* low (the threshold moves down) and on fp when it is high. Driven from the
+* kit's NOR3, so the step is a fixed fraction of vdda.
 xtrim0_n trim0_n trim0 vdda vss sg13g2_inv_1
 xtrim1_n trim1_n trim1 vdda vss sg13g2_inv_1
 xtrim2_n trim2_n trim2 vdda vss sg13g2_inv_1
@@ -42,36 +62,40 @@ xdrive_p3 kick_p3 trim3_n trim4 clk vdda vss sg13g2_nor3_1
 xdrive_n3 kick_n3 trim3_n trim4_n clk vdda vss sg13g2_nor3_1
 
 * TRIM INJECTORS
-xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* One unit is a minimum NMOS held off (gate and source on the drive): its
+* overlap and drain junction couple the drive's fall onto fn or fp. 0.94 mV
+* per unit at tt, so 15 units cover 14 mV, 3.4 sigma of the untrimmed offset.
+* Repeated instances, never m=, so each draws its own mismatch.
+xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * WIRE LOADS
 cw_fn fn vss 1.5f

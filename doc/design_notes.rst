@@ -4,6 +4,151 @@ Design notes
 We keep here each design failure met while building LAVRA, with its cause and fix, and the figures of
 the benches that have no row but decide a size. Every figure names the run that made it.
 
+Input gate and arrays
+---------------------
+
+The input gate is a transmission gate of two-finger devices, 7 um NMOS and 11 um PMOS at 0.2 um. At
+slow_cold both devices sit near threshold at mid-rail, and the kit's threshold falls with length, so
+0.2 um reaches 3 kOhm there with the least gate area. The figures below are from
+``signoff sim signoff/lavra.toml gate --corner C`` (crossings with ``--at temp=T``), with the plate
+loaded as in precise mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R_on max, Ohm (at V)
+     - R_on at 0, mid, top
+     - Injection at 0, mid, top, mV
+     - Linear part, units
+     - Residue at 0, top, mV
+     - Leakage, mV
+   * - tt
+     - 743 (0.75)
+     - 114, 539, 291
+     - -5.54, +0.62, +8.39
+     - 1.49
+     - 0, 0
+     - 0.10
+   * - slow_cold
+     - 2638 (0.585)
+     - 127, 1916, 353
+     - -3.53, +0.78, +5.53
+     - 1.07
+     - +2.01, -2.86
+     - 0.011
+   * - fast_hot
+     - 402 (0.935)
+     - 124, 296, 251
+     - -7.93, +0.48, +12.18
+     - 1.95
+     - -2.39, +3.79
+     - 7.02
+   * - ss, 1.08 V, 85 C
+     - 1541 (0.63)
+     - 164, 1187, 399
+     - -3.59, +0.69, +5.77
+     - 1.11
+     - +1.95, -2.62
+     - 0.197
+   * - ff, 1.32 V, 0 C
+     - 414 (0.88)
+     - 97, 284, 222
+     - -8.16, +0.41, +12.01
+     - 1.96
+     - -2.62, +3.62
+     - 0.196
+
+R_on and tracking (0.09 mV after 35 ns) meet their budgets. The injection residue (2.0 to 3.8 mV
+against 0.84 mV) and the leakage at fast_hot (7.0 mV against 0.2 mV) do not, and stand in
+``signoff/pending``. NMOS off-current at ff and 85 C is about 5 nA/um at 0.2 um and rises with length.
+
+- The non-switched plate capacitance came out at 3.4 to 4.7 units (off input gate about 1.1, two off
+  muxes 0.8, routing 0.6, linear part of injection 1.1 to 2.0) against the one unit of the plan, so no
+  fixed termination fits beside the half unit. Without a fix the transfer shrank by about 2.7 percent
+  around vref. lavra_core now carries a reversed-sampling compensation capacitor on each plate (see
+  the architecture). Its first version tracked at vss and went to vdda, and the charge of its plate-side
+  wiring, sampled at 0 V, read as an offset of about -3 mV (fast codes at 64.3 and 80.3 LSB one code low,
+  fast run at tt). Splitting it into two halves of opposite rails cancels that charge.
+- A slowed turn-off edge of the input gate (R3) was tried and not kept: a 1.6 ns edge took about 20
+  percent and a 3 ns edge about 40 percent off the top-end injection, and almost nothing at vin = 0.
+- The half-unit capacitor's middle node had no DC path, so the operating point was singular. A minimum
+  NMOS junction ties it to vss.
+- A DC sweep of R_on took 4.5 minutes because every point solved the floating plates again. A
+  staircase inside one transient runs the whole gate bench in 41 s.
+- A tracking error of -10 mV was read at the gate's falling edge, which caught the injection transient.
+  Tracking is read 0.1 ns before the edge.
+- The first whole-circuit decks left the logic's kit cells on a node ``vss`` that nothing grounded, so
+  every bridge output floated. The decks now tie ``vss`` to ground with a 0 V source.
+
+Comparator
+----------
+
+Figures below are from ``signoff sim signoff/lavra.toml BENCH --corner C`` on the schematic, run on
+2026-12-23; ``--samples N`` adds N mismatch samples with signoff's fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delay_ns (comparator)
+     - energy_fj (comparator, two decisions and resets, per decision)
+     - trim_step_mv, offset at trim 0 without mismatch (trim, ``--samples 0``)
+     - input_noise_uv (noise, an estimate)
+   * - tt
+     - 0.611
+     - 264
+     - 0.90, -0.36 mV
+     - 592
+   * - slow_cold
+     - 0.94 (0.939 in the variant run below)
+     - 188
+     - 0.84, -0.06 mV
+     - 780
+   * - fast_hot
+     - 0.44
+     - 378
+     - 1.14, -0.32 mV
+     - 569
+
+With 24 samples, ``offset_trimmed`` is at most 0.42 mV at tt, 0.39 mV at slow_cold and 0.56 mV at
+fast_hot, and the untrimmed sigma is 4.0, 4.7 and 5.1 mV (trim bench, ``--samples 24``, about 2.5
+minutes a corner on 8 cores). CI runs the samples at tt only, where signoff draws them; the other
+two corners were run once, outside CI. The trim step stays within the plan's 1.6 mV at tt and 2 mV at
+fast_hot, but 15 steps at slow_cold (12.5 mV) cover 2.7 untrimmed sigma, not the plan's 4, and the
+sigma at fast_hot is just over the plan's 5 mV. Every sample still trimmed to within the limit.
+
+- The first trim bench used a 2 ps time step and three comparator copies in one deck: 16 s a decision
+  and 4 minutes for one corner without mismatch. The comparator bench now has two copies and a 10 ps
+  step (6 s), and the trim search runs a bisection of decisions alone, 2 ns each, from a window
+  around the offset that the measured codes predict.
+- The first trim unit, a 0.3 um injector, gave a 2.2 mV step and a range of 33 mV. It is now a
+  minimum device: 0.9 mV at tt.
+- The untrimmed sigma first read 15 mV on 8 samples, against a plan of 5 mV. Quieting one group of
+  devices at a time (the kit's ``mm_ok=0``) showed most of it coming from the bench: the plates were
+  set through 1 MOhm, and the off switches' leakage, which mismatch changes by nA, moved them by tens
+  of mV. The plates are now set through 10 kOhm (12 ns on the array, still floating for a 1 ns
+  decision), and the bench's switches are the core's size instead of a minimum one.
+- Sensitivities at tt, by a 10 mV shift in series with one gate or a 2 nm longer device, then found
+  the latch PMOS at 0.13 um the largest of the comparator's own: 0.72 mV per mV of threshold and
+  4.6 mV per 2 nm of length (the kit draws 2 nm sigma of length on every device). At 0.4 um the slow_cold
+  delay reached 1.38 ns; 3 um at 0.25 um keeps 0.94 ns.
+- Kickback is common to both inputs, but the mux and the vref copy have mismatched on-resistances,
+  so part of it becomes a differential offset: 7.3 mV sigma on 8 samples. MOS capacitors from the
+  clock to each input, meant to cancel the kick, added their own threshold mismatch (0.45 mV per mV).
+  6 fF MIM capacitors in their place bring the sigma to 4.2 mV on the same 8 samples. A larger
+  capacitor lowers the sigma further but overshoots the systematic offset (2.5 um: -0.69 mV).
+- The energy per decision, drawn from the comparator's own supply, is 264 fJ at tt against the plan's
+  100 fJ. It has not been broken down by branch yet. fast_power is still met: 104.5 uW against
+  150 uW.
+- signoff notes that the whole-circuit decks' operating point converges only through ngspice's
+  transient fallback, so a node may start unsettled. The decks hold rst_n low for five clock periods
+  and convert nothing before the logic leaves reset; this was left as it is.
+- The noise estimate (0.59 mV at tt, 0.78 mV at slow_cold) misses the own row's 0.2 mV. The input
+  pair and the mux's resistance set a floor of about 11 nV/rtHz at tt over a 0.18 ns integration;
+  meeting 0.2 mV needs about ten times the integration time or gm, with delay and energy to match,
+  and is not done yet.
+
 Logic
 -----
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and again later by a second
-reading (S1 to S3). Every figure in a failing case below is a hand estimate, not a simulation, unless
-the last column names a run. Severity is *serious* where a row of the specification fails without the
-fix, and *minor* otherwise.
+Two readings of the plan found the faults below by hand calculation: R1 to R11 before design work, and
+S1 to S3 later. The change made for S3 has not yet had a reading of its own. Every figure in a failing
+case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
+*serious* where a row of the specification fails without the fix, and *minor* otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,9 @@ fix, and *minor* otherwise.
      - serious
      - comp_in and comp_ref carry the same three switches each, vref reaches comp_ref through a copy of the
        mux gate, and the comparator and trim benches load the comparator through a mux and an array.
-     - ``comparator_delay``, ``offset_trimmed``, ``offset_mv`` of the comparator bench.
+     - ``comparator_delay``, ``offset_trimmed``; the systematic offset is ``offset_untrimmed_mv`` of the
+       ``trim`` bench without mismatch and ``offset_trim0_mv`` of the ``fast`` bench, read from the
+       whole circuit's own decisions.
    * - R5
      - The error budget's precise lines summed to 1.15 precise LSB, and the static lines to 0.63 fast LSB
        against the 0.5 LSB of ``fast_inl``.
@@ -58,7 +60,8 @@ fix, and *minor* otherwise.
      - serious
      - The trim step is budgeted at each corner. The trim injects a fixed fraction of vdda (see the
        comparator's notes).
-     - ``trim`` bench at tt in CI; slow_cold and fast_hot runs recorded in the design notes.
+     - ``offset_trimmed`` at tt in CI (signoff draws mismatch samples at the typical corner); the step
+       and 24-sample runs at slow_cold and fast_hot, made outside CI, are in the design notes.
    * - R7
      - Sweeping all 32 trim codes for every sample would take 38 to 114 core-minutes of CI.
      - serious
@@ -100,7 +103,8 @@ fix, and *minor* otherwise.
      - serious
      - A noise line of 0.2 mV rms for the comparator, estimated with .noise at each corner and recorded as
        an estimate. The model will take it as a parameter.
-     - Own row ``comparator_noise`` (``noise`` bench).
+     - Own row ``comparator_noise`` (``noise`` bench). The first estimate, 0.66 mV at tt, misses the line
+       and stands in ``signoff/pending``.
    * - S3
      - The plan read both arrays on comp_in against vref, a single-ended conversion, while the
        specification asks for the two arrays as the two sides of a pseudo-differential conversion. A 2 mV

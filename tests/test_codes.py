@@ -82,5 +82,41 @@ class Files(unittest.TestCase):
         self.assertNotEqual(codes.main(["codes.py", "nokit"]), 0)
 
 
+class OffsetBracket(unittest.TestCase):
+    LOG = ("cmp_delta_0_1 = 4.0e-03\ncmp_dout_0_1 = 1.2\n"
+           "cmp_delta_0_2 = -3.0e-04\ncmp_dout_0_2 = 0.0\n"
+           "cmp_delta_1_1 = 5.0e-04\ncmp_dout_1_1 = 1.19\n"
+           "cmp_delta_1_2 = -6.0e-03\ncmp_dout_1_2 = 0.01\n")
+
+    def test_known_answer(self):
+        decisions = codes.read_decisions(self.LOG, 1.2)
+        low, high = codes.offset_bracket(decisions)
+        self.assertAlmostEqual(low, -0.3e-3)
+        self.assertAlmostEqual(high, 0.5e-3)
+
+    def test_sign_follows_the_output(self):
+        # the same differences with the outputs swapped put the threshold elsewhere
+        swapped = [(delta, not high) for delta, high in codes.read_decisions(self.LOG, 1.2)]
+        low, high = codes.offset_bracket(swapped)
+        self.assertAlmostEqual(low, 4e-3)
+        self.assertAlmostEqual(high, -6e-3)
+        self.assertLess(high - low, 0)
+
+    def test_order_does_not_matter(self):
+        decisions = codes.read_decisions(self.LOG, 1.2)
+        self.assertEqual(codes.offset_bracket(decisions), codes.offset_bracket(decisions[::-1]))
+
+    def test_garbled_or_missing_fails(self):
+        for text in ("", "cmp_delta_0_1 = 1e-3\n", "cmp_dout_0_1 = 1.2\n",
+                     "cmp_delta_0_1 = abc\ncmp_dout_0_1 = 1.2\n",
+                     "cmp_delta_0_1 = nan\ncmp_dout_0_1 = 1.2\n"):
+            with self.assertRaises(codes.BadInput, msg=text):
+                codes.offset_bracket(codes.read_decisions(text, 1.2))
+
+    def test_one_sided_decisions_fail(self):
+        with self.assertRaises(codes.BadInput):
+            codes.offset_bracket([(1e-3, True), (2e-3, True)])
+
+
 if __name__ == "__main__":
     unittest.main()

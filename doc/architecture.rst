@@ -1,0 +1,114 @@
+Architecture
+============
+
+LAVRA converts with two 7-bit arrays of cap_cmim units that share one double-tail comparator. In fast
+mode the halves interleave, each converting single-ended against vref (vdda/2 from the bench) while the
+other tracks the input, for 7-bit codes at 25 MS/s from a 200 MHz clock. In precise mode array A samples
+the input and array B samples vref, and the comparator reads A against B as one pseudo-differential
+conversion. Array A switches monotonically and the first decision is taken before any capacitor moves,
+which gives the eighth bit at 6.25 MS/s from a 100 MHz clock. Full scale is vdda in both modes, and the
+ideal code is floor(vin x 2^N / vdda).
+
+Signal path
+-----------
+
+.. code-block:: text
+
+                   vin (through up to 1 kOhm)                     vref (bench, through 1 kOhm)
+                    |                                               |   2 pF cap_cmim decoupling
+        +-----------+-----------+                                   |
+     gate_a      gain comp.   gate_b                                |
+        |         (per plate)   |                                   |
+      top_a ---- mux_a --+-- mux_b ---- top_b          reset gate --+-- vref copy gate
+        |      ref_a (off)  |    ref_b    |                 |                 |
+   array A (14 drivers)  comp_in        array B        comp_in            comp_ref
+        |                   |              |
+        |                   +--> lavra_comparator (inp = comp_in, inn = comp_ref, trim[4:0])
+        |                                  |  dout, SR latch
+        +------------ lavra_ctrl (two lavra_sar) <--+
+
+Each plate carries one input gate, one mux to comp_in and one mux to comp_ref. comp_in carries mux_a,
+mux_b and the reset gate to vref. comp_ref carries the two ref muxes and the vref copy gate. Both
+comparator inputs therefore see the same switches, and kickback is common mode.
+
+Arrays
+------
+
+Each array has 14 bottom-plate drivers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Capacitor
+     - Fast mode
+     - Precise mode
+   * - 0
+     - 1 unit
+     - LSB trial
+     - held low
+   * - 1, 2
+     - 2-unit pair, halves of 1 unit
+     - moved together
+     - odd half up on a 0, even half down on a 1
+   * - 3 to 12
+     - 4, 8, 16, 32 and 64-unit pairs, equal halves
+     - moved together
+     - as 1 and 2
+   * - 13
+     - half unit, two units in series
+     - held low, termination
+     - last step: A's up on a 0, B's up on a 1
+
+The fast sampling state has pair 64 high and all else low, so the first threshold is mid-scale without a
+move. The precise sampling state has the even halves high and the odd halves low in both arrays.
+
+Gain compensation
+-----------------
+
+The input gate must reach 3 kOhm at slow_cold for vin from 0 to vdda, and at that size its diffusion
+and the linear part of its injection add about 3.5 units of plate capacitance that samples vin but never
+switches. That shrinks the transfer around vref by about 2.7 percent, 1.7 fast LSB at the ends. Each
+plate therefore carries a compensation capacitor of about 3.4 units, split in two halves. While the plate
+tracks, a half's plate side sits at one rail and its far side follows vin. After the sampling instant the
+plate side joins the plate and the far side goes to the other rail. Since the two rails sum to twice vref,
+this removes the capacitor's value from the sampling capacitance without an offset, and the opposite
+rails of the two halves cancel the charge of the plate-side wiring.
+
+Comparator
+----------
+
+lavra_comparator is a double-tail sense amplifier. The first stage (an 8/0.5 um NMOS pair on a clocked
+tail, PMOS precharge) integrates the input difference onto fn and fp; the second stage, a cross-coupled
+latch with a clocked PMOS tail, is held low through fn and fp until they have fallen, and then
+regenerates. An output latch (a PMOS set by outp, an NMOS reset by outn and a weak keeper) holds dout
+from the decision to the next one, through the comparator's reset.
+
+The first stage's clocked edges pull charge from both inputs. comp_in and comp_ref see the same
+switches, so that kick is common, but the on-resistances of the mux and of the vref copy differ by
+their mismatch and turn part of it into offset. A 6 fF MIM capacitor from the clock to each input
+returns most of that charge.
+
+The trim injects a fixed fraction of vdda: each enabled bit's kit NOR3 falls with the clock's rising
+edge and pulls on fn (trim4 low, the threshold moves down) or fp (trim4 high, it moves up) through
+the overlap and junction of binary-weighted groups of minimum NMOS held off. The step is 0.84 to
+1.14 mV from slow_cold to fast_hot (design notes).
+
+Timing
+------
+
+Every state change happens on a falling clock edge f_n, and the comparator decides on the rising edge
+before it. Fast mode (half A, half B eight cycles later): the input gate opens at f_15, the mux closes at
+f_0, f_1 to f_6 capture and update, f_7 captures the last bit, registers the code and opens the mux, and
+f_8 restores the sampling state and closes the input gate. Precise mode: A's gate and the vref copy gate
+open at f_15, mux_a closes at f_0, f_1 to f_6 move A's pairs, f_7 moves A's or B's half unit, f_8
+captures the last bit and opens mux_a, and f_9 restores both arrays. ref_b stays closed throughout
+precise mode.
+
+The comp_in reset gate is no output of the logic. lavra_core derives it with kit cells as the NOR of
+both mux requests and both mux enables, and enables a mux only while the reset is off, so a mux cannot
+close before the reset gate is off whatever the skew between the logic's outputs.
+
+Mode changes are synchronised and applied at half A's f_15. At that edge nothing samples, both arrays
+go to the new mode's sampling state, and the first sample in the new mode follows a full tracking period.
+No valid code comes from a frame that straddles the change.
