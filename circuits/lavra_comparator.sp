@@ -47,63 +47,63 @@ xkeep_n dout doutb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.
 * Each enabled bit drives its injectors low when clk rises, on fn when trim4 is
 * low (the threshold moves down) and on fp when it is high. Driven from the
 * kit's NOR3, so the step is a fixed fraction of vdda.
-xtrim0_n trim0_n trim0 vdda vss sg13g2_inv_1
-xtrim1_n trim1_n trim1 vdda vss sg13g2_inv_1
-xtrim2_n trim2_n trim2 vdda vss sg13g2_inv_1
-xtrim3_n trim3_n trim3 vdda vss sg13g2_inv_1
-xtrim4_n trim4_n trim4 vdda vss sg13g2_inv_1
-xdrive_p0 kick_p0 trim0_n trim4 clk vdda vss sg13g2_nor3_1
-xdrive_n0 kick_n0 trim0_n trim4_n clk vdda vss sg13g2_nor3_1
-xdrive_p1 kick_p1 trim1_n trim4 clk vdda vss sg13g2_nor3_1
-xdrive_n1 kick_n1 trim1_n trim4_n clk vdda vss sg13g2_nor3_1
-xdrive_p2 kick_p2 trim2_n trim4 clk vdda vss sg13g2_nor3_1
-xdrive_n2 kick_n2 trim2_n trim4_n clk vdda vss sg13g2_nor3_1
-xdrive_p3 kick_p3 trim3_n trim4 clk vdda vss sg13g2_nor3_1
-xdrive_n3 kick_n3 trim3_n trim4_n clk vdda vss sg13g2_nor3_1
+xtrim0_n trim0_n trim0 vdda vss sg13g2_inv_1  $ kit cell, inverts trim0 for the NOR3 enables
+xtrim1_n trim1_n trim1 vdda vss sg13g2_inv_1  $ kit cell, inverts trim1 for the NOR3 enables
+xtrim2_n trim2_n trim2 vdda vss sg13g2_inv_1  $ kit cell, inverts trim2 for the NOR3 enables
+xtrim3_n trim3_n trim3 vdda vss sg13g2_inv_1  $ kit cell, inverts trim3 for the NOR3 enables
+xtrim4_n trim4_n trim4 vdda vss sg13g2_inv_1  $ kit cell, inverts trim4 for the NOR3 enables
+xdrive_p0 kick_p0 trim0_n trim4 clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim0 is set and trim4 is low
+xdrive_n0 kick_n0 trim0_n trim4_n clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim0 is set and trim4 is high
+xdrive_p1 kick_p1 trim1_n trim4 clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim1 is set and trim4 is low
+xdrive_n1 kick_n1 trim1_n trim4_n clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim1 is set and trim4 is high
+xdrive_p2 kick_p2 trim2_n trim4 clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim2 is set and trim4 is low
+xdrive_n2 kick_n2 trim2_n trim4_n clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim2 is set and trim4 is high
+xdrive_p3 kick_p3 trim3_n trim4 clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim3 is set and trim4 is low
+xdrive_n3 kick_n3 trim3_n trim4_n clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim3 is set and trim4 is high
 
 * TRIM INJECTORS
 * One unit is a minimum NMOS held off (gate and source on the drive): its
 * overlap and drain junction couple the drive's fall onto fn or fp. 0.94 mV
 * per unit at tt, so 15 units cover 14 mV, 3.4 sigma of the untrimmed offset.
 * Repeated instances, never m=, so each draws its own mismatch.
-xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 1 for bit 0 on fn
+xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 2 for bit 1 on fn
+xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 2 for bit 1 on fn
+xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 4 for bit 2 on fn
+xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 4 for bit 2 on fn
+xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 4 for bit 2 on fn
+xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 4 for bit 2 on fn
+xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 8 for bit 3 on fn
+xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 8 for bit 3 on fn
+xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 8 for bit 3 on fn
+xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 8 for bit 3 on fn
+xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 5 of 8 for bit 3 on fn
+xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 6 of 8 for bit 3 on fn
+xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 7 of 8 for bit 3 on fn
+xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 8 of 8 for bit 3 on fn
+xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 1 for bit 0 on fp
+xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 2 for bit 1 on fp
+xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 2 for bit 1 on fp
+xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 4 for bit 2 on fp
+xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 4 for bit 2 on fp
+xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 4 for bit 2 on fp
+xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 4 for bit 2 on fp
+xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 8 for bit 3 on fp
+xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 8 for bit 3 on fp
+xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 8 for bit 3 on fp
+xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 8 for bit 3 on fp
+xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 5 of 8 for bit 3 on fp
+xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 6 of 8 for bit 3 on fp
+xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 7 of 8 for bit 3 on fp
+xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 8 of 8 for bit 3 on fp
 
 * WIRE LOADS
-cw_fn fn vss 1.5f
-cw_fp fp vss 1.5f
-cw_outp outp vss 1f
-cw_outn outn vss 1f
-cw_tail tail vss 1f
-cw_t2 t2 vss 1f
-cw_clkb clkb vss 1f
-cw_clk clk vss 3f
+cw_fn fn vss 1.5f  $ fn route to the hold gate and the trim injectors
+cw_fp fp vss 1.5f  $ fp route, mirrored
+cw_outp outp vss 1f  $ latch node, short local route
+cw_outn outn vss 1f  $ latch node, mirrored
+cw_tail tail vss 1f  $ first-stage tail, local
+cw_t2 t2 vss 1f  $ second-stage tail, local
+cw_clkb clkb vss 1f  $ inverted clock to the second-stage tail
+cw_clk clk vss 3f  $ clock to both tails, the precharge, the decode and the cancelling capacitors
 .ends lavra_comparator

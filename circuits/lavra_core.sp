@@ -5,8 +5,8 @@
 
 * INPUT GATES
 * The cell's default size is the input gate's (plate on pin b).
-xgate_a vin top_a sample_a vdda vss lavra_tgate
-xgate_b vin top_b sample_b vdda vss lavra_tgate
+xgate_a vin top_a sample_a vdda vss lavra_tgate  $ input gate of A: 3 kOhm at slow_cold from 0 to vdda (gate bench)
+xgate_b vin top_b sample_b vdda vss lavra_tgate  $ input gate of B, same as xgate_a
 
 * GAIN COMPENSATION
 * The input gate's diffusion and the linear part of its injection add about
@@ -20,10 +20,11 @@ xgate_b vin top_b sample_b vdda vss lavra_tgate
 * so the charge of the plate-side wiring cancels instead of adding an offset.
 * The hold switches close only after the tracking switches have opened (two
 * buffer delays, then the NOR).
-xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp
-xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp
+xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp  $ gain compensation of plate A, about 3.4 units in two halves
+xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp  $ gain compensation of plate B, same as xcomp_a
 
 * ARRAYS
+* Both arrays and their 28 drivers.
 xdac top_a top_b
 + pa_n0 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_n10 pa_n11 pa_n12 pa_n13
 + pb_n0 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_n10 pb_n11 pb_n12 pb_n13
@@ -34,59 +35,59 @@ xdac top_a top_b
 * injection reach both comparator inputs alike.
 * 2/3.4 um at 0.2 um settles comp_in near vref at slow_cold in about 2 ns,
 * with the smaller diffusion (pin b) on the plate.
-xmux_a comp_in top_a mux_a_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
-xmux_b comp_in top_b mux_b_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
-xreset vref comp_in reset_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
+xmux_a comp_in top_a mux_a_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ joins plate A to comp_in; size from the block comment
+xmux_b comp_in top_b mux_b_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ joins plate B to comp_in, same as xmux_a
+xreset vref comp_in reset_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ holds comp_in at vref while no mux is closed, same size so the kick matches
 xref_a comp_ref top_a vss vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ held off, matches mux_a on top_a
-xref_b comp_ref top_b ref_b vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
-xvref_copy vref comp_ref vref_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u
+xref_b comp_ref top_b ref_b vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ joins plate B to comp_ref in precise mode, matches mux_b on top_b
+xvref_copy vref comp_ref vref_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ always-on copy of the mux, so comp_ref sees the mux resistance that comp_in sees
 
 * RESET INTERLOCK
 * A mux closes only once the reset gate's enable has fallen, and the reset
 * gate turns on only once both mux enables have fallen. Routed skew between
 * the logic's outputs can then no longer bleed the held sample into vref.
-xmux_a_n mux_a_n mux_a vddd vss sg13g2_inv_1
-xmux_b_n mux_b_n mux_b vddd vss sg13g2_inv_1
-xreset_on reset_on mux_a mux_b mux_a_on mux_b_on vddd vss sg13g2_nor4_1
-xmux_a_on mux_a_on mux_a_n reset_on vddd vss sg13g2_nor2_1
-xmux_b_on mux_b_on mux_b_n reset_on vddd vss sg13g2_nor2_1
+xmux_a_n mux_a_n mux_a vddd vss sg13g2_inv_1  $ kit cell, drives one NOR2 input
+xmux_b_n mux_b_n mux_b vddd vss sg13g2_inv_1  $ kit cell, same as xmux_a_n
+xreset_on reset_on mux_a mux_b mux_a_on mux_b_on vddd vss sg13g2_nor4_1  $ kit cell, reset only while no request and no enable is high
+xmux_a_on mux_a_on mux_a_n reset_on vddd vss sg13g2_nor2_1  $ kit cell, mux A enable only once reset_on has fallen
+xmux_b_on mux_b_on mux_b_n reset_on vddd vss sg13g2_nor2_1  $ kit cell, same as xmux_a_on
 
 * COMPARATOR AND CLOCK
 xclk_buf clk_cmp clk vdda vss sg13g2_buf_4  $ drives the comparator's clock tree
-xcmp comp_in comp_ref clk_cmp trim0 trim1 trim2 trim3 trim4 dout vdda vss lavra_comparator
+xcmp comp_in comp_ref clk_cmp trim0 trim1 trim2 trim3 trim4 dout vdda vss lavra_comparator  $ the comparator, trim pins straight from the core pins
 
 * VREF DECOUPLING
 * 36.4 x 36.4 um of cap_cmim at 1.5 fF/um2 gives 2.0 pF at tt.
-xdecap vref vss cap_cmim w=36.4u l=36.4u
+xdecap vref vss cap_cmim w=36.4u l=36.4u  $ 2 pF, the plan's vref decoupling
 
 * WIRE LOADS
 cw_comp_in comp_in vss 6f  $ three switches and 40 um of Metal2
 cw_comp_ref comp_ref vss 6f  $ same route, mirrored
 cw_vref vref vss 15f  $ vref spine to the copy gate, reset gate and decap
 cw_clk clk_cmp vss 8f  $ clock spine to the comparator
-cw_mux_a mux_a_on vss 2f
-cw_mux_b mux_b_on vss 2f
-cw_reset reset_on vss 2f
+cw_mux_a mux_a_on vss 2f  $ enable route to the mux gate
+cw_mux_b mux_b_on vss 2f  $ enable route to the mux gate
+cw_reset reset_on vss 2f  $ enable route to the reset gate
 .ends lavra_core
 
 .subckt lavra_core_comp vin top sample vdda vddd vss
-xlow vin top sample sample_n hold hold_n vdda vss vss vdda lavra_core_comp_half
-xhigh vin top sample sample_n hold hold_n vdda vss vdda vss lavra_core_comp_half
-xdelay_1 sample_d1 sample vddd vss sg13g2_buf_1
-xdelay_2 sample_d2 sample_d1 vddd vss sg13g2_buf_1
-xhold hold sample sample_d2 vddd vss sg13g2_nor2_1
-xhold_n hold_n hold vddd vss sg13g2_inv_1
-xsample_n sample_n sample vddd vss sg13g2_inv_1
+xlow vin top sample sample_n hold hold_n vdda vss vss vdda lavra_core_comp_half  $ half on the low rail while tracking
+xhigh vin top sample sample_n hold hold_n vdda vss vdda vss lavra_core_comp_half  $ half on the high rail while tracking, cancels xlow's wiring charge
+xdelay_1 sample_d1 sample vddd vss sg13g2_buf_1  $ kit cell, first of two delays: hold waits for tracking to open
+xdelay_2 sample_d2 sample_d1 vddd vss sg13g2_buf_1  $ kit cell, second delay
+xhold hold sample sample_d2 vddd vss sg13g2_nor2_1  $ kit cell, hold is high only when sample and its delayed copy are both low
+xhold_n hold_n hold vddd vss sg13g2_inv_1  $ kit cell, inverted hold for the PMOS
+xsample_n sample_n sample vddd vss sg13g2_inv_1  $ kit cell, inverted sample for the PMOS
 .ends lavra_core_comp
 
 .subckt lavra_core_comp_half vin top sample sample_n hold hold_n vdda vss near_rail far_rail
 xtrack_near_n near sample near_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 17 fF to its rail well within a cycle
-xtrack_near_p near sample_n near_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtrack_near_p near sample_n near_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice the NMOS for equal edges
 xtrack_far far vin sample vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ follows vin within the 35 ns of tracking
 xhold_near near top hold vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ small, its diffusion is on the plate
-xhold_far_n far hold far_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhold_far_p far hold_n far_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xhold_far_n far hold far_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ takes the far side to its rail, sized as xtrack_near_n
+xhold_far_p far hold_n far_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice the NMOS for equal edges
 xcomp near far cap_cmim w=3.3u l=3.3u  $ 1.7 units at tt, half the non-switched excess of the plate
-cw_near near vss 1f
-cw_far far vss 1f
+cw_near near vss 1f  $ local route to the hold switch
+cw_far far vss 1f  $ local route to the tracking switch
 .ends lavra_core_comp_half

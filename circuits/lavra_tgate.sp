@@ -10,6 +10,6 @@ xinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xinvp enb en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS off 0.18 ns after en at slow_cold
 
 * SWITCH
-xn a en b vss sg13_lv_nmos w={wn} l={l} ng=2 ad={wn*0.34u} pd={2*wn+1.36u} as={wn*0.19u} ps={wn+0.76u}
-xp a enb b vdda sg13_lv_pmos w={wp} l={l} ng=2 ad={wp*0.34u} pd={2*wp+1.36u} as={wp*0.19u} ps={wp+0.76u}
+xn a en b vss sg13_lv_nmos w={wn} l={l} ng=2 ad={wn*0.34u} pd={2*wn+1.36u} as={wn*0.19u} ps={wn+0.76u}  $ two fingers, wn from the instance
+xp a enb b vdda sg13_lv_pmos w={wp} l={l} ng=2 ad={wp*0.34u} pd={2*wp+1.36u} as={wp*0.19u} ps={wp+0.76u}  $ two fingers, wp from the instance
 .ends lavra_tgate
