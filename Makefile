@@ -47,9 +47,14 @@ check:
 	bash scripts/check.sh
 
 # CONVERSION AT THE TYPICAL CORNER
+# signoff sim exits 1 while a row of the bench stays unmeasured (model_agrees_*,
+# pending until the model exists), so its status is not the test here. The run's
+# folder is removed first, so the codes step fails when the run left no codes file;
+# a missing or extra code prints as a full-scale code error.
 convert: all
 	for bench in fast precise; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  rm -rf build/signoff/lavra.sim.$$bench; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; \
 	  SIGNOFF_VDD=1.2 SIGNOFF_DIR=build/signoff/lavra.sim.$$bench/spec/$$bench/tt $(PYTHON) benches/codes.py $$bench || exit 1; \
 	done
 

@@ -86,6 +86,9 @@ Convert the known inputs of `tests/cases/` in both modes at the typical corner a
 
     make convert
 
+It runs the fast bench (at 200 and 250 MHz, in parallel) and then the precise bench through
+`signoff sim`, about 20 minutes in all, and prints each input, its ideal code and the code converted.
+
 Run the tests (build, the project's own tests, the whole sign-off run and the pending list, with the
 wall time of each stage):
 
