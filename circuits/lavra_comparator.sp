@@ -17,7 +17,7 @@ xpre_n fp clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 * The clock edge through these returns the charge that the falling tail and fn
 * pull from each input. The kick is common, but it crosses the mux and its
 * copy, whose on-resistances differ by their mismatch: without them the
-* untrimmed sigma was 7.3 mV, with them 4.2 mV (8 samples at tt). MIM, since
+* untrimmed offset was 7.5 mV rms, with them 4.2 mV (8 samples at tt). MIM, since
 * MOS capacitors added their own threshold mismatch at 0.45 mV per mV.
 xcancel_p clk inp cap_cmim w=2u l=2u  $ about 6 fF; 2.5 um overshoots the systematic offset to -0.7 mV
 xcancel_n clk inn cap_cmim w=2u l=2u  $ same as xcancel_p

@@ -66,14 +66,14 @@ move. The precise sampling state has the even halves high and the odd halves low
 Gain compensation
 -----------------
 
-The input gate must reach 3 kOhm at slow_cold for vin from 0 to vdda, and at that size its diffusion
-and the linear part of its injection add about 3.5 units of plate capacitance that samples vin but never
-switches. That shrinks the transfer around vref by about 2.7 percent, 1.7 fast LSB at the ends. Each
-plate therefore carries a compensation capacitor of about 3.4 units, split in two halves. While the plate
-tracks, a half's plate side sits at one rail and its far side follows vin. After the sampling instant the
-plate side joins the plate and the far side goes to the other rail. Since the two rails sum to twice vref,
-this removes the capacitor's value from the sampling capacitance without an offset, and the opposite
-rails of the two halves cancel the charge of the plate-side wiring.
+The input gate must reach 3 kOhm at slow_cold for vin from 0 to vdda, and at that size its diffusion and
+the linear part of its injection add about 3.5 units of plate capacitance that samples vin but never
+switches (gate bench, design notes). That shrinks the transfer around vref by about 2.7 percent, 1.7
+fast LSB at the ends. Each plate therefore carries a compensation capacitor of about 3.4 units, split in
+two halves. While the plate tracks, a half's plate side sits at one rail and its far side follows vin.
+After the sampling instant the plate side joins the plate and the far side goes to the other rail. Since
+the two rails sum to twice vref, this removes the capacitor's value from the sampling capacitance
+without an offset, and the opposite rails of the two halves cancel the charge of the plate-side wiring.
 
 Comparator
 ----------
@@ -86,8 +86,9 @@ from the decision to the next one, through the comparator's reset.
 
 The first stage's clocked edges pull charge from both inputs. comp_in and comp_ref see the same
 switches, so that kick is common, but the on-resistances of the mux and of the vref copy differ by
-their mismatch and turn part of it into offset. A 6 fF MIM capacitor from the clock to each input
-returns most of that charge.
+their mismatch and turn part of it into offset. A MIM capacitor of about 6 fF from the clock to each
+input returns part of that charge, which lowered the offset spread from 7.5 to 4.2 mV rms on 8
+samples (design notes).
 
 The trim injects a fixed fraction of vdda: each enabled bit's kit NOR3 falls with the clock's rising
 edge and pulls on fn (trim4 low, the threshold moves down) or fp (trim4 high, it moves up) through

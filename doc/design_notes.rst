@@ -61,7 +61,7 @@ loaded as in precise mode.
 
 R_on and tracking (0.09 mV after 35 ns) meet their budgets. The injection residue (2.0 to 3.8 mV
 against 0.84 mV) and the leakage at fast_hot (7.0 mV against 0.2 mV) do not, and stand in
-``signoff/pending``. NMOS off-current at ff and 85 C is about 5 nA/um at 0.2 um and rises with length.
+``signoff/pending``.
 
 - The non-switched plate capacitance came out at 3.4 to 4.7 units (off input gate about 1.1, two off
   muxes 0.8, routing 0.6, linear part of injection 1.1 to 2.0) against the one unit of the plan, so no
@@ -85,7 +85,10 @@ Comparator
 ----------
 
 Figures below are from ``signoff sim signoff/lavra.toml BENCH --corner C`` on the schematic, run on
-2026-12-23; ``--samples N`` adds N mismatch samples with signoff's fixed seeds.
+2026-12-23 (``--samples N`` adds N mismatch samples with signoff's fixed seeds), except where a line
+says *sensitivity run*: an ngspice run of the trim bench's deck (``benches/trim.py``, at tt) on a
+comparator netlist changed by hand, or with the mismatch header of one of signoff's samples, made
+while designing; its scripts were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +104,7 @@ Figures below are from ``signoff sim signoff/lavra.toml BENCH --corner C`` on th
      - 0.90, -0.36 mV
      - 592
    * - slow_cold
-     - 0.94 (0.939 in the variant run below)
+     - 0.939
      - 188
      - 0.84, -0.06 mV
      - 780
@@ -118,36 +121,60 @@ two corners were run once, outside CI. The trim step stays within the plan's 1.6
 fast_hot, but 15 steps at slow_cold (12.5 mV) cover 2.7 untrimmed sigma, not the plan's 4, and the
 sigma at fast_hot is just over the plan's 5 mV. Every sample still trimmed to within the limit.
 
-- The first trim bench used a 2 ps time step and three comparator copies in one deck: 16 s a decision
-  and 4 minutes for one corner without mismatch. The comparator bench now has two copies and a 10 ps
+- The first comparator bench used a 2 ps time step and three copies in one deck, one of them for an
+  offset search: 16 s a decision and 4 minutes for one corner (comparator bench at tt). The comparator bench now has two copies and a 10 ps
   step (6 s), and the trim search runs a bisection of decisions alone, 2 ns each, from a window
   around the offset that the measured codes predict.
-- The first trim unit, a 0.3 um injector, gave a 2.2 mV step and a range of 33 mV. It is now a
-  minimum device: 0.9 mV at tt.
-- The untrimmed sigma first read 15 mV on 8 samples, against a plan of 5 mV. Quieting one group of
-  devices at a time (the kit's ``mm_ok=0``) showed most of it coming from the bench: the plates were
-  set through 1 MOhm, and the off switches' leakage, which mismatch changes by nA, moved them by tens
-  of mV. The plates are now set through 10 kOhm (12 ns on the array, still floating for a 1 ns
-  decision), and the bench's switches are the core's size instead of a minimum one.
-- Sensitivities at tt, by a 10 mV shift in series with one gate or a 2 nm longer device, then found
-  the latch PMOS at 0.13 um the largest of the comparator's own: 0.72 mV per mV of threshold and
-  4.6 mV per 2 nm of length (the kit draws 2 nm sigma of length on every device). At 0.4 um the slow_cold
-  delay reached 1.38 ns; 3 um at 0.25 um keeps 0.94 ns.
+- The first trim unit, a 0.3 um injector, gave a 2.2 mV step and a range of 33 mV (trim bench at tt,
+  ``--samples 0``), over the plan's 1.6 mV. It is now a minimum device: 0.9 mV at tt.
+- The untrimmed sigma first read 15 mV on 8 samples (trim bench at tt, ``--samples 8``), against a
+  plan of 5 mV. Quieting one group of devices at a time with the kit's ``mm_ok=0`` (sensitivity runs)
+  pointed at the bench's switches; since quieting a group may shift the draws of the others, this
+  was a lead, not a measure. The cause: the plates were set through 1 MOhm, and the off switches'
+  leakage, which mismatch changes by nA, moved them by mV. The plates are now set through 10 kOhm
+  (12 ns on the array, still floating for a 1 ns decision) and the bench's switches are the core's
+  size instead of a minimum one; on the same 8 samples the sigma fell from 14.3 to 7.3 mV with the
+  comparator unchanged (trim bench, ``--samples 8``).
+- Sensitivities, by a 10 mV source in series with one gate or a device 2 nm longer (sensitivity
+  runs), found the latch PMOS at 0.13 um the largest of the comparator's own: 0.72 mV per mV of
+  threshold and 4.6 mV per 2 nm of length (the kit draws 2 nm sigma of length on every device). At
+  0.4 um the slow_cold delay reached 1.38 ns (comparator bench); 3 um at 0.25 um gives 0.94 ns.
 - Kickback is common to both inputs, but the mux and the vref copy have mismatched on-resistances,
-  so part of it becomes a differential offset: 7.3 mV sigma on 8 samples. MOS capacitors from the
-  clock to each input, meant to cancel the kick, added their own threshold mismatch (0.45 mV per mV).
-  6 fF MIM capacitors in their place bring the sigma to 4.2 mV on the same 8 samples. A larger
-  capacitor lowers the sigma further but overshoots the systematic offset (2.5 um: -0.69 mV).
+  so part of it becomes a differential offset: 7.5 mV rms over the 8 samples above. MOS capacitors
+  from the clock to each input, meant to cancel the kick, added their own threshold mismatch
+  (0.45 mV per mV, sensitivity run). 2 um square MIM capacitors (about 6 fF at the core's 1.5 fF/um2)
+  in their place bring it to 4.2 mV rms over the same samples (sensitivity runs with the samples'
+  headers). 2.5 um squares lower it to 3.6 mV but move the offset without mismatch to -0.69 mV, against
+  -0.36 mV for 2 um. With 24 samples the committed comparator has 4.0 mV sigma (CI run).
 - The energy per decision, drawn from the comparator's own supply, is 264 fJ at tt against the plan's
   100 fJ. It has not been broken down by branch yet. fast_power is still met: 104.5 uW against
   150 uW.
 - signoff notes that the whole-circuit decks' operating point converges only through ngspice's
   transient fallback, so a node may start unsettled. The decks hold rst_n low for five clock periods
   and convert nothing before the logic leaves reset; this was left as it is.
-- The noise estimate (0.59 mV at tt, 0.78 mV at slow_cold) misses the own row's 0.2 mV. The input
-  pair and the mux's resistance set a floor of about 11 nV/rtHz at tt over a 0.18 ns integration;
-  meeting 0.2 mV needs about ten times the integration time or gm, with delay and energy to match,
-  and is not done yet.
+- The noise estimate (0.59 mV at tt, 0.78 mV at slow_cold, noise bench) misses the own row's 0.2 mV.
+  The input-referred density is flat at about 11 nV/rtHz from 100 MHz to 1 GHz at tt (read from the
+  noise bench's spectrum), over a 0.18 ns integration; how it splits between the pair and the
+  switches was not measured. Meeting 0.2 mV needs about nine times the integration time or gm, with
+  delay and energy to match, and is not done yet.
+- The noise bench's first forms failed: ngspice drops the vectors of one analysis when the next
+  opens a plot, so values now pass between analyses in shell variables; a DC bias found through
+  the clock buffer landed on the steep side of fn's curve (fn at 0.02 V, 6.9 mV of noise), so the
+  bias is now the clock held high with fn and fp held at mid-supply by 1 H inductors; and the
+  noise was first referred through the mux and the array, whose low-pass divided into the output
+  noise and inflated it at high frequency, so it is now referred to a source at the comparator's pin.
+
+Whole-circuit benches
+---------------------
+
+- The precise run took over 15 minutes with a 20 ps time step (``.tran``'s step is also ngspice's
+  largest step). The precise and modes decks now use 50 ps and take about 9 minutes at tt, and their
+  rows are met (CI run); the same inputs were not rerun at 20 ps for a comparison.
+- The fast bench's decision measures first used ``par()`` in each of 112 lines, and ngspice stops
+  after 99 ``par()`` calls. A probe source that drives only its own node now gives comp_in - comp_ref.
+- ``make convert`` stopped after the fast run, because ``signoff sim`` exits 1 while a row of the
+  bench (``model_agrees_fast``) is unmeasured. It now ignores that status, removes the run's folder
+  first, and lets the codes step fail when no codes file was written.
 
 Logic
 -----

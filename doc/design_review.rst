@@ -103,8 +103,8 @@ case below is a hand estimate, not a simulation, unless the last column names a 
      - serious
      - A noise line of 0.2 mV rms for the comparator, estimated with .noise at each corner and recorded as
        an estimate. The model will take it as a parameter.
-     - Own row ``comparator_noise`` (``noise`` bench). The first estimate, 0.66 mV at tt, misses the line
-       and stands in ``signoff/pending``.
+     - Own row ``comparator_noise`` (``noise`` bench). The estimate, 0.59 to 0.78 mV over the corners
+       (CI run), misses the line and stands in ``signoff/pending``.
    * - S3
      - The plan read both arrays on comp_in against vref, a single-ended conversion, while the
        specification asks for the two arrays as the two sides of a pseudo-differential conversion. A 2 mV

@@ -69,7 +69,7 @@ every decision, by 0.2 mV.
 | clk | in | 200 MHz in fast mode, 100 MHz in precise mode (250 MHz stretch) |
 | rst_n | in | Asynchronous assert, synchronous release; hold low for at least four falling edges |
 | mode | in | 0 fast, 1 precise; applied at the next frame boundary |
-| trim[4:0] | in | Comparator trim, sign-magnitude: trim[3:0] the magnitude (0 adds nothing), trim[4] low moves the threshold down and high moves it up; 0.84 to 1.14 mV a step |
+| trim[4:0] | in | Comparator trim, sign-magnitude: trim[3:0] the magnitude (0 adds nothing), trim[4] low moves the threshold down and high moves it up; 0.84 to 1.14 mV a step from slow_cold to fast_hot (trim bench, design notes) |
 | code[7:0] | out | Fast mode uses code[6:0] with code[7] low |
 | valid | out | High for one clock cycle with each new code |
 | half | out | Half that produced the code in fast mode, 0 in precise mode |
