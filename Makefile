@@ -8,9 +8,9 @@ RTL := rtl/lavra_sar.sv rtl/lavra_ctrl.sv
 COSIM := build/rtl/lavra_cosim.vvp
 STIMULI := build/stimulus/fast.inc build/stimulus/precise.inc build/stimulus/modes.inc
 
-.PHONY: all rtl stimulus unit rtl-test test signoff check convert gate clean
+.PHONY: all rtl stimulus unit rtl-test test signoff check convert gate layout layout-png crossings clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 # LOGIC FOR THE WHOLE-CIRCUIT DECKS
 rtl: $(COSIM)
@@ -58,11 +58,38 @@ convert: all
 	  SIGNOFF_VDD=1.2 SIGNOFF_DIR=build/signoff/lavra.sim.$$bench/spec/$$bench/tt $(PYTHON) benches/codes.py $$bench || exit 1; \
 	done
 
+# LAYOUT OF THE ARRAYS
+layout: build/layout/lavra_cdac.gds
+
+build/layout/lavra_cdac.gds: scripts/layout/lavra_cdac.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/layout/lavra_cdac.py $@
+
+layout-png: build/layout/lavra_cdac.gds
+	$(PYTHON) scripts/layout/png.py $< doc/lavra_cdac_layout.png
+
 # INPUT GATE AT EACH CORNER
 gate:
 	@mkdir -p build/gate
 	for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) gate --corner $$corner --out build/gate/$$corner | tee build/gate/$$corner.txt || exit 1; \
+	done
+
+# BLOCK BENCHES AT THE CROSSINGS OF THE RANGES
+# A missed row or a voided run is recorded and the loop goes on. Only a configuration that
+# signoff cannot read (exit 2) stops it.
+CROSSINGS := slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs slow_hot fast_cold
+
+crossings: layout
+	@mkdir -p build/crossings
+	$(PYTHON) scripts/crossings.py build/crossings/crossings.toml
+	TIMEFORMAT='wall time %R s'; \
+	for corner in $(CROSSINGS); do \
+	  for bench in gate comparator trim noise; do \
+	    { time $(SIGNOFF) sim build/crossings/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      --out build/crossings/$$bench.$$corner; } 2>&1 | tee build/crossings/$$bench.$$corner.txt; \
+	    [ $${PIPESTATUS[0]} -ne 2 ] || exit 1; \
+	  done; \
 	done
 
 clean:

@@ -85,6 +85,52 @@ def code_errors(inputs, codes):
     return errors
 
 
+def last_threshold(mode, code):
+    """Ideal threshold of the last decision, as a fraction of vdda: the bits above it and a half LSB more."""
+    return (2 * (code // 2) + 1) / 2 ** BITS[mode]
+
+
+def analog_error(mode, fraction, code, delta, vdd):
+    """Comparator input before the last decision against its ideal value, in LSB of the mode."""
+    lsb = vdd / 2 ** BITS[mode]
+    return (delta - (fraction - last_threshold(mode, code)) * vdd) / lsb
+
+
+def read_measures(text, pattern):
+    """Values of the measures whose names match pattern, keyed by the number in its group."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(" + pattern + r")\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        try:
+            value = float(match[3])
+        except ValueError:
+            raise BadInput(f"garbled measure: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise BadInput(f"garbled measure: {line.strip()!r}")
+        values[int(match[2])] = value
+    return values
+
+
+def analog_errors(bench, inputs, codes, text, vdd):
+    """Analog error of each converted input at its last decision, in LSB: the comparator input just
+    before that decision (cmp_delta_I_7 or residue_I in run.log) less vin minus the threshold that
+    the bits above put there. The comparator's own offset is not in it."""
+    pattern = r"cmp_delta_(\d+)_7" if bench == "fast" else r"residue_(\d+)"
+    deltas = read_measures(text, pattern)
+    errors = []
+    for index, (mode, _, fraction) in enumerate(inputs):
+        if index >= len(codes):
+            break
+        if index not in deltas:
+            raise BadInput(f"input {index} has no comparator input before its last decision")
+        errors.append(analog_error(mode, fraction, codes[index][1], deltas[index], vdd))
+    if not errors:
+        raise BadInput("no conversion to judge")
+    return errors
+
+
 def read_decisions(text, vdd):
     """(input difference in V, decided 1) for each fast decision in a deck's log."""
     values = {}
@@ -132,23 +178,32 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     errors = code_errors(inputs, codes)
-    for index, error in enumerate(errors):
-        if index < len(inputs) and index < len(codes):
-            mode, _, fraction = inputs[index]
-            print(f"input {index}: {mode} {fraction:.6f} ideal {ideal_code(mode, fraction)} code {codes[index][1]}")
-    if argv[1] == "fast":
+    analog = []
+    if argv[1] in ("fast", "precise"):
         try:
             with open(os.path.join(folder, "run.log")) as handle:
                 text = handle.read()
             vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
             if not math.isfinite(vdd):
                 raise BadInput("SIGNOFF_VDD is not set")
-            low, high = offset_bracket(read_decisions(text, vdd))
+            analog = analog_errors(argv[1], inputs, codes, text, vdd)
+            if argv[1] == "fast":
+                low, high = offset_bracket(read_decisions(text, vdd))
         except (OSError, BadInput, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
+    for index, error in enumerate(errors):
+        if index < len(inputs) and index < len(codes):
+            mode, _, fraction = inputs[index]
+            line = f"input {index}: {mode} {fraction:.6f} ideal {ideal_code(mode, fraction)} code {codes[index][1]}"
+            if index < len(analog):
+                line += f" analog error {analog[index]:+.3f} LSB"
+            print(line)
+    if argv[1] == "fast":
         print(f"offset_trim0_mv = {(low + high) / 2 * 1e3:.4f}")
         print(f"offset_trim0_bracket_mv = {(high - low) * 1e3:.4f}")
+    if analog:
+        print(f"analog_error_lsb = {max(abs(error) for error in analog):.4f}")
     print(f"codes_logged = {len(codes)}")
     print(f"code_error_lsb = {max(errors)}")
     return 0

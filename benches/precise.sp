@@ -3,20 +3,23 @@ LAVRA precise mode, 8 known inputs, whole circuit
 .param tck={1/fclk}
 
 * SUPPLIES
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* Supplies, vref, vin and the mode pin ramp up from 0 with rst_n low, so the
+* operating point at t = 0 is all zeros whatever the first input.
+.param t_ramp=1n
+vvdda vdda 0 pwl(0 0 {t_ramp} {vdd})
+vvddd vddd 0 pwl(0 0 {t_ramp} {vddd})
 vvss vss 0 0
 
 * INPUT, REFERENCE, CLOCK AND PINS
 .include ../build/stimulus/precise.inc
 rvin vin_src vin 1k
-vvref vref_src 0 {vdd/2}
+vvref vref_src 0 pwl(0 0 {t_ramp} {vdd/2})
 rvref vref_src vref 1k
-vclk clk_src 0 pulse({vddd} 0 {tck} 30p 30p {tck/2-30p} {tck})
+vclk clk_src 0 pulse(0 {vddd} {tck/2} 30p 30p {tck/2-30p} {tck})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {5.25*tck} 0 {5.25*tck+30p} {vddd})
+vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+30p} {vddd})
 rrst rst_src rst_n 100
-vmode mode_src 0 {vddd}
+vmode mode_src 0 pwl(0 0 {t_ramp} {vddd})
 rmode mode_src mode 100
 vtrim trim_src 0 0
 rtrim0 trim_src trim0 100
@@ -35,7 +38,10 @@ xcore vin vref clk trim0 trim1 trim2 trim3 trim4
 
 * RUN AND MEASURES
 .save i(vvdda) v(vdda) v(xcore.top_a) v(xcore.top_b) v(xcore.comp_in) v(xcore.comp_ref) v(clk)
-.tran 50p {t_stop}
+* reltol 1e-3 halves the run time against the configuration's 1e-4, with the
+* same codes at tt (design notes).
+.option reltol=1e-3
+.tran 100p {t_stop}
 .meas tran top_a_min min v(xcore.top_a) from={t_first} to={t_stop}
 .meas tran top_a_max max v(xcore.top_a) from={t_first} to={t_stop}
 .meas tran top_b_min min v(xcore.top_b) from={t_first} to={t_stop}

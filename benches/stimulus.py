@@ -10,7 +10,9 @@ sys.path.insert(0, __file__.rsplit("/", 1)[0])
 from codes import BadInput, read_inputs  # noqa: E402
 
 # FRAME TIMING OF THE LOGIC, IN FALLING EDGES
-RESET_EDGE = 6         # first falling edge after rst_n rises (rst_n rises at 5.25 tck)
+# First falling edge after rst_n rises, 0.75 periods later. A precise start waits 300 ns, because
+# array B's plate charges to vref through ref_b and the copy gate (28 ns time constant at slow_cold).
+RESET_EDGE = {"fast": 6, "precise": 31}
 FIRST_SAMPLE = 8       # from RESET_EDGE to half A's first sampling instant
 FRAME = 16
 HALF_OFFSET = 8        # half B samples this many edges after half A in fast mode
@@ -29,7 +31,7 @@ def schedule(inputs):
     """Sampling edge of each input, and the mode boundaries (edge, new mode)."""
     samples, boundaries = [], []
     mode = inputs[0][0]
-    first_a = RESET_EDGE + FIRST_SAMPLE
+    first_a = RESET_EDGE[mode] + FIRST_SAMPLE
     next_edge = {"a": first_a, "b": first_a + HALF_OFFSET}
     last_code = None
     for index, (wanted, half, _) in enumerate(inputs):
@@ -105,7 +107,7 @@ def decision_measures(inputs, samples):
 
 def fixed_clock(inputs, samples, last_code):
     lines = []
-    levels = [("0", f"{{{inputs[0][2]}*vdd}}")]
+    levels = [("0", "0"), ("{t_ramp}", f"{{{inputs[0][2]}*vdd}}")]
     for index in range(1, len(inputs)):
         start = f"{samples[index - 1] + 0.5}*tck"
         levels += [(f"{{{start}}}", f"{{{inputs[index - 1][2]}*vdd}}"),
@@ -113,6 +115,7 @@ def fixed_clock(inputs, samples, last_code):
     lines.append(f"vvin vin_src 0 pwl({pwl(levels)})")
     lines.append(f".param t_first={{{samples[0]}*tck}} t_frames={{{samples[0] + FRAME * ((last_code - samples[0]) // FRAME)}*tck}}")
     lines.append(f".param t_stop={{{last_code + 2}*tck}}")
+    lines.append(f".param t_reset={{{RESET_EDGE[inputs[0][0]] - 0.75}*tck}}")
     return (lines + residue_measures(inputs, lambda index: f"{{{samples[index] + LAST_DECISION}*tck}}")
             + decision_measures(inputs, samples))
 
@@ -120,24 +123,27 @@ def fixed_clock(inputs, samples, last_code):
 def varying_clock(inputs, samples, boundaries, last_code):
     times = edge_times(last_code + 3, boundaries, inputs[0][0])
     lines = []
-    clock = [(0, "{vddd}")]
+    first_rise = times[1] / 2
+    clock = [(0, 0), (first_rise - EDGE / 2, 0), (first_rise + EDGE / 2, "{vddd}")]
     for edge in range(1, last_code + 3):
         fall, rise = times[edge], times[edge] + (times[edge + 1] - times[edge]) / 2
         clock += [(fall - EDGE / 2, "{vddd}"), (fall + EDGE / 2, 0), (rise - EDGE / 2, 0), (rise + EDGE / 2, "{vddd}")]
     lines.append(f"vclk clk_src 0 pwl({pwl(clock)})")
-    levels = [(0, f"{{{inputs[0][2]}*vdd}}")]
+    levels = [(0, 0), ("{t_ramp}", f"{{{inputs[0][2]}*vdd}}")]
     for index in range(1, len(inputs)):
         start = times[samples[index - 1]] + PERIOD["fast"] / 2
         levels += [(start, f"{{{inputs[index - 1][2]}*vdd}}"), (start + STEP, f"{{{inputs[index][2]}*vdd}}")]
     lines.append(f"vvin vin_src 0 pwl({pwl(levels)})")
     level = 1 if inputs[0][0] == "precise" else 0
-    mode = [(0, f"{{{level}*vddd}}")]
+    mode = [(0, 0), ("{t_ramp}", f"{{{level}*vddd}}")]
     for boundary, new in boundaries:
         at = times[boundary] - MODE_LEAD * PERIOD["fast"]
         level = 1 if new == "precise" else 0
         mode += [(at, f"{{{1 - level}*vddd}}"), (at + EDGE, f"{{{level}*vddd}}")]
     lines.append(f"vmode mode_src 0 pwl({pwl(mode)})")
     lines.append(f".param t_first={seconds(times[samples[0]])} t_stop={seconds(times[last_code + 2])}")
+    reset = RESET_EDGE[inputs[0][0]]
+    lines.append(f".param t_reset={seconds(times[reset] - 0.75 * (times[reset] - times[reset - 1]))}")
     period = PERIOD["precise"]
     return lines + residue_measures(inputs, lambda index: seconds(times[samples[index]] + LAST_DECISION * period))
 

@@ -1,7 +1,3 @@
-* LAVRA comparator: double-tail sense amplifier, 5-bit sign-magnitude trim, output latch.
-* inp is comp_in, inn is comp_ref; dout rises when inp is above inn by more than the offset.
-* Decides while clk is high, resets while it is low, and dout holds through the reset.
-* Untrimmed offset sigma budget 5 mV, delay at 1 mV under the array load 1.2 ns at most.
 .subckt lavra_comparator inp inn clk trim0 trim1 trim2 trim3 trim4 dout vdda vss
 
 * CLOCK
@@ -65,37 +61,38 @@ xdrive_n3 kick_n3 trim3_n trim4_n clk vdda vss sg13g2_nor3_1  $ kit cell, falls 
 * One unit is a minimum NMOS held off (gate and source on the drive): its
 * overlap and drain junction couple the drive's fall onto fn or fp. 0.94 mV
 * per unit at tt, so 15 units cover 14 mV, 3.4 sigma of the untrimmed offset.
-* Repeated instances, never m=, so each draws its own mismatch.
-xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 1 for bit 0 on fn
-xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 2 for bit 1 on fn
-xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 2 for bit 1 on fn
-xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 4 for bit 2 on fn
-xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 4 for bit 2 on fn
-xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 4 for bit 2 on fn
-xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 4 for bit 2 on fn
-xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 8 for bit 3 on fn
-xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 8 for bit 3 on fn
-xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 8 for bit 3 on fn
-xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 8 for bit 3 on fn
-xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 5 of 8 for bit 3 on fn
-xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 6 of 8 for bit 3 on fn
-xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 7 of 8 for bit 3 on fn
-xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 8 of 8 for bit 3 on fn
-xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 1 for bit 0 on fp
-xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 2 for bit 1 on fp
-xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 2 for bit 1 on fp
-xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 4 for bit 2 on fp
-xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 4 for bit 2 on fp
-xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 4 for bit 2 on fp
-xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 4 for bit 2 on fp
-xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 1 of 8 for bit 3 on fp
-xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 2 of 8 for bit 3 on fp
-xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 3 of 8 for bit 3 on fp
-xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 4 of 8 for bit 3 on fp
-xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 5 of 8 for bit 3 on fp
-xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 6 of 8 for bit 3 on fp
-xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 7 of 8 for bit 3 on fp
-xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unit 8 of 8 for bit 3 on fp
+* Repeated instances, never m=, so each draws its own mismatch. Bit k has
+* 2^k units on fn and as many on fp.
+xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * WIRE LOADS
 cw_fn fn vss 1.5f  $ fn route to the hold gate and the trim injectors

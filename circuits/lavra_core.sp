@@ -9,18 +9,18 @@ xgate_a vin top_a sample_a vdda vss lavra_tgate  $ input gate of A: 3 kOhm at sl
 xgate_b vin top_b sample_b vdda vss lavra_tgate  $ input gate of B, same as xgate_a
 
 * GAIN COMPENSATION
-* The input gate's diffusion and the linear part of its injection add about
-* 3.5 units of plate capacitance that samples vin but never switches, which
-* shrinks the transfer around vref by about 2.7 percent. Each plate therefore
-* gets a capacitor sampled the other way round: while tracking its plate side
-* sits at a rail and its far side follows vin, and after the sampling instant
-* the plate side joins the plate and the far side goes to the other rail. The
-* two rails sum to twice vref, so this takes the capacitor's value off the
-* sampling capacitance. The capacitor is split in two halves of opposite rails,
-* so the charge of the plate-side wiring cancels instead of adding an offset.
-* The hold switches close only after the tracking switches have opened (two
-* buffer delays, then the NOR).
-xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp  $ gain compensation of plate A, about 3.4 units in two halves
+* The input gate's diffusion, the off muxes, the top-plate wiring and the
+* linear part of the gate's injection give the plate capacitance that samples
+* vin but never switches, which shrinks the transfer around vref. Each plate
+* therefore gets a capacitor sampled the other way round: while tracking its
+* plate side sits at a rail and its far side follows vin, and after the
+* sampling instant the plate side joins the plate and the far side goes to the
+* other rail. The two rails sum to twice vref, so this takes the capacitor's
+* value off the sampling capacitance. The capacitor is split in two halves of
+* opposite rails, so the charge of the plate-side wiring cancels instead of
+* adding an offset. The hold switches close only after the tracking switches
+* have opened (two buffer delays, then the NOR).
+xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp  $ gain compensation of plate A, about 4.8 units in two halves
 xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp  $ gain compensation of plate B, same as xcomp_a
 
 * ARRAYS
@@ -40,15 +40,27 @@ xmux_b comp_in top_b mux_b_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ joins
 xreset vref comp_in reset_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ holds comp_in at vref while no mux is closed, same size so the kick matches
 xref_a comp_ref top_a vss vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ held off, matches mux_a on top_a
 xref_b comp_ref top_b ref_b vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ joins plate B to comp_ref in precise mode, matches mux_b on top_b
-xvref_copy vref comp_ref vref_on vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ always-on copy of the mux, so comp_ref sees the mux resistance that comp_in sees
+xvref_copy vref comp_ref vref_on_late vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u  $ always-on copy of the mux, so comp_ref sees the mux resistance that comp_in sees
 
 * RESET INTERLOCK
 * A mux closes only once the reset gate's enable has fallen, and the reset
 * gate turns on only once both mux enables have fallen. Routed skew between
 * the logic's outputs can then no longer bleed the held sample into vref.
-xmux_a_n mux_a_n mux_a vddd vss sg13g2_inv_1  $ kit cell, drives one NOR2 input
-xmux_b_n mux_b_n mux_b vddd vss sg13g2_inv_1  $ kit cell, same as xmux_a_n
-xreset_on reset_on mux_a mux_b mux_a_on mux_b_on vddd vss sg13g2_nor4_1  $ kit cell, reset only while no request and no enable is high
+* The comparator's input pair gives its channel charge back to comp_in and
+* comp_ref at every falling clock edge, the edge on which the logic moves the
+* muxes and the vref copy gate. A plate that joined comp_in at that moment took
+* the charge in, 3 mV at tt. Two delay cells on each request keep the reset
+* and the copy gate closed until the charge has drained to vref, about 1 ns.
+* At slow_cold a mux then closes 0.6 ns before the next rising edge.
+xmux_a_delay_1 mux_a_d1 mux_a vddd vss sg13g2_dlygate4sd3_1  $ kit cell, 0.4 ns at tt, 0.7 ns at slow_cold
+xmux_a_delay_2 mux_a_late mux_a_d1 vddd vss sg13g2_dlygate4sd3_1
+xmux_b_delay_1 mux_b_d1 mux_b vddd vss sg13g2_dlygate4sd3_1
+xmux_b_delay_2 mux_b_late mux_b_d1 vddd vss sg13g2_dlygate4sd3_1
+xvref_on_delay_1 vref_on_d1 vref_on vddd vss sg13g2_dlygate4sd3_1
+xvref_on_delay_2 vref_on_late vref_on_d1 vddd vss sg13g2_dlygate4sd3_1
+xmux_a_n mux_a_n mux_a_late vddd vss sg13g2_inv_1  $ kit cell, drives one NOR2 input
+xmux_b_n mux_b_n mux_b_late vddd vss sg13g2_inv_1  $ kit cell, same as xmux_a_n
+xreset_on reset_on mux_a_late mux_b_late mux_a_on mux_b_on vddd vss sg13g2_nor4_1  $ kit cell, reset only while no request and no enable is high
 xmux_a_on mux_a_on mux_a_n reset_on vddd vss sg13g2_nor2_1  $ kit cell, mux A enable only once reset_on has fallen
 xmux_b_on mux_b_on mux_b_n reset_on vddd vss sg13g2_nor2_1  $ kit cell, same as xmux_a_on
 
@@ -84,10 +96,10 @@ xsample_n sample_n sample vddd vss sg13g2_inv_1  $ kit cell, inverted sample for
 xtrack_near_n near sample near_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 17 fF to its rail well within a cycle
 xtrack_near_p near sample_n near_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice the NMOS for equal edges
 xtrack_far far vin sample vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ follows vin within the 35 ns of tracking
-xhold_near near top hold vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ small, its diffusion is on the plate
+xhold_near near top hold vdda vss lavra_tgate wn=1u wp=1u l=0.13u  $ equal widths, so the channel charge it takes from the plate at mid-rail nearly cancels
 xhold_far_n far hold far_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ takes the far side to its rail, sized as xtrack_near_n
 xhold_far_p far hold_n far_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice the NMOS for equal edges
-xcomp near far cap_cmim w=3.3u l=3.3u  $ 1.7 units at tt, half the non-switched excess of the plate
+xcomp near far cap_cmim w=3.9u l=3.9u  $ about 2.4 units, sized on the extracted arrays for the flattest transfer at tt
 cw_near near vss 1f  $ local route to the hold switch
 cw_far far vss 1f  $ local route to the tracking switch
 .ends lavra_core_comp_half

@@ -66,14 +66,26 @@ move. The precise sampling state has the even halves high and the odd halves low
 Gain compensation
 -----------------
 
-The input gate must reach 3 kOhm at slow_cold for vin from 0 to vdda, and at that size its diffusion and
-the linear part of its injection add about 3.5 units of plate capacitance that samples vin but never
-switches (gate bench, design notes). That shrinks the transfer around vref by about 2.7 percent, 1.7
-fast LSB at the ends. Each plate therefore carries a compensation capacitor of about 3.4 units, split in
-two halves. While the plate tracks, a half's plate side sits at one rail and its far side follows vin.
-After the sampling instant the plate side joins the plate and the far side goes to the other rail. Since
-the two rails sum to twice vref, this removes the capacitor's value from the sampling capacitance
-without an offset, and the opposite rails of the two halves cancel the charge of the plate-side wiring.
+The input gate must reach 3 kOhm at slow_cold for vin from 0 to vdda. At that size its diffusion, the
+off muxes, the top-plate wiring and the linear part of the gate's injection give each plate several
+units of capacitance that sample vin but never switch, and each such unit shrinks the transfer around
+vref by about 0.5 fast LSB at the ends. Each plate therefore carries a compensation capacitor of about
+4.8 units, split in two halves and sized on the extracted arrays. While the plate tracks, a half's
+plate side sits at one rail and its far side follows vin. After the sampling instant the plate side
+joins the plate and the far side goes to the other rail. Since the two rails sum to twice vref, this
+removes the capacitor's value from the sampling capacitance without an offset, and the opposite rails of
+the two halves cancel the charge of the plate-side wiring. The injection's share moves with the
+process, so the gain still spreads over the corners (design notes, "Accuracy").
+
+Layout
+------
+
+Both arrays and their 28 drivers are drawn by ``scripts/layout/lavra_cdac.py`` (klayout.db) as common
+centroid columns with a ring of dummy units, top plates on TopMetal1 and bottom plates on Metal5 with
+their routing on Metal4 and Metal3, and each array's 14 drivers in one row below it. Every
+whole-circuit bench simulates the arrays as extracted by signoff.
+
+.. image:: lavra_cdac_layout.png
 
 Comparator
 ----------
@@ -108,7 +120,10 @@ precise mode.
 
 The comp_in reset gate is no output of the logic. lavra_core derives it with kit cells as the NOR of
 both mux requests and both mux enables, and enables a mux only while the reset is off, so a mux cannot
-close before the reset gate is off whatever the skew between the logic's outputs.
+close before the reset gate is off whatever the skew between the logic's outputs. Each mux request and
+the vref copy gate's enable pass through two kit delay cells first (about 0.8 ns at tt), because the
+comparator returns its input pair's channel charge to both inputs on every falling edge, and a plate
+that joined comp_in at that moment would keep it.
 
 Mode changes are synchronised and applied at half A's f_15. At that edge nothing samples, both arrays
 go to the new mode's sampling state, and the first sample in the new mode follows a full tracking period.

@@ -175,6 +175,120 @@ Whole-circuit benches
 - ``make convert`` stopped after the fast run, because ``signoff sim`` exits 1 while a row of the
   bench (``model_agrees_fast``) is unmeasured. It now ignores that status, removes the run's folder
   first, and lets the codes step fail when no codes file was written.
+- A clean-clone CI on another machine of the same kind timed out every fast, precise and modes run
+  at 15 minutes. One fast run at tt (16 inputs, reltol 1e-3, 100 ps step, run alone with
+  ``.option acct``) spent 218 of its 245 s loading devices: 1901 equations, 27070 time points of
+  which 5964 were rejected, and 90868 Newton iterations. Device evaluation of the kit's PSP models
+  sets the cost, so the lever is the number of solved points. The same deck at the configuration's
+  reltol 1e-4 with a 20 ps step took 540 s, with the same 16 codes, analog errors within 0.01 LSB and
+  power within 0.5 percent (103.99 against 104.53 uW). The whole-circuit decks now set reltol 1e-3
+  and a 100 ps step, and their time-out is 30 minutes.
+- The decks failed their operating point for some first inputs (0.666 of vdda in the fast deck and
+  0.862 in the precise deck at tt). Every whole-circuit deck now ramps vdda, vddd, vref, vin and the
+  mode pin from 0 within 1 ns with rst_n low, so the operating point at t = 0 is all zeros, and the
+  ``startup`` bench converts a first input at 0, 0.666, 0.67, 0.862 and 1.0 of vdda after power-up at
+  every corner. Both failing cases gave their ideal code at tt on the schematic (``signoff sim ...
+  startup --corner tt --at first=0.666 --at precise=0`` and ``first=0.862, precise=1``, 80 and 89 s).
+- Run times inside one whole ``make check`` on 8 cores (2026-12-24, both configurations, 14.5 minutes
+  in all, ngspice's own elapsed time per run), against the time-outs of ``signoff/lavra.toml``:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Each, s
+       - Time-out, minutes
+     * - fast (200 and 250 MHz)
+       - 4
+       - 247 to 269
+       - 30
+     * - precise
+       - 3
+       - 319 to 327
+       - 30
+     * - modes
+       - 1
+       - 296
+       - 30
+     * - startup, fast and precise starts
+       - 12 and 12
+       - 36 to 49 and 89 to 116
+       - 10
+
+  The spec stage of ``signoff/lavra.toml`` took 686 s, its planted fault 135 s, and all of
+  ``signoff/lavra_cdac.toml`` 25 s.
+
+Accuracy
+--------
+
+The fast and precise benches print, for each input, the analog error at the last decision: the
+comparator input just before that decision less vin minus the ideal threshold that the bits above put
+there (the bits above and half an LSB), in LSB of the mode. The comparator's own offset is not in it;
+``offset_trim0_mv`` gives that part. Own rows hold the largest error to 0.5 LSB at every corner.
+
+The figures below come from the fast bench cut to 8 of its inputs (codes 1, 126, 64, 63, 31, 96, 112
+and 16, in that order) on a copy of the project, run with ``signoff sim`` at each corner while
+designing. The copies and their case file were not kept.
+
+- On the landed circuit every fast input read high, by 0.19 to 0.62 LSB at tt (full fast bench).
+  A bench of the core with its pins driven by sources showed the cause. The comparator's input pair
+  gives its channel charge back to its inputs at every falling clock edge, comp_in rose by about
+  140 mV for a moment, and the mux closed on that same edge and took the charge into the plate, which
+  then sat 7.4 mV high. Closing the mux 0.8 ns later in that bench left -0.08 to +0.14 LSB. lavra_core
+  now delays each mux request and the vref copy gate's enable by two kit delay cells (about 0.8 ns at
+  tt). With the fast inputs alone, the mid-range error went from +0.3 to -0.1 LSB at tt. In precise
+  mode comp_ref must let go of vref as late as comp_in joins its plate, and delaying only the muxes
+  left -0.65 precise LSB at tt, against -0.35 with the copy gate delayed as well.
+- A larger kick-cancelling capacitor in the comparator (2.5 um) raised every error by 0.06 LSB, and a
+  vref decoupling capacitor matched to the plate (1.3 pF) changed them by 0.015 LSB. Both were dropped.
+- On the extracted arrays with the compensation of the schematic (3.3 um halves) the transfer was too
+  steep at tt: -0.63 LSB at code 16 and +0.58 at code 126. Halves of 3.9 um give 0.18 LSB at tt.
+- The compensation's hold switch (0.5/1 um) barely conducts at mid-rail at slow_cold, which left the
+  compensation short there. 2/4 um flattened slow_cold to 0.47 LSB, but its PMOS took 3 mV of channel
+  charge off the plate and pushed fast_hot to 0.95 LSB. An equal-width 1/1 um switch is kept.
+
+.. list-table:: Largest fast analog error, 8 inputs, LSB (extracted arrays, delay cells)
+   :header-rows: 1
+
+   * - Compensation halves, hold switch
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 3.9 um, 0.5/1 um
+     - 0.18
+     - 0.58
+     - 0.53
+   * - 3.9 um, 2/4 um
+     - 0.58
+     - 0.47
+     - 0.95
+   * - 3.9 um, 1/1 um (kept)
+     - 0.19
+     - 0.62
+     - 0.51
+   * - 3.7 um, 1/1 um
+     - 0.32
+     - 0.31
+     - 0.71
+
+What remains is the spread of the gain over the corners. Against fast_hot, slow_cold's transfer is
+about 0.6 percent flatter, 0.74 LSB between the two at code 126. The linear part of the input gate's
+injection moves by 0.9 units between those corners (gate bench), which accounts for most of it, and a
+fixed capacitor cannot follow it. The first conversion after reset reads up to 0.3 LSB higher near
+code 0 than later ones, because array B's gate is still open at A's first sampling instant and takes
+part of A's injection.
+
+- The first precise conversion after power-up read 2.5 mV higher than later ones at slow_cold, and
+  code 3 came out for code 1 (full precise bench). Array B's plate charges to vref only once the mode
+  synchroniser has set ref_b, through ref_b and the vref copy gate in series, with a 28 ns time
+  constant at slow_cold read from the plate's waveform. The logic left reset 90 ns after that, so B's
+  plate still sat 2.9 mV below vref at the first sampling instant. rst_n must now stay low for 300 ns
+  after power-up before a precise conversion, and the precise deck holds it for 30.25 periods. The
+  fast deck keeps 5.25 periods. The ``startup`` bench holds rst_n for the same times. After a mode
+  change the first precise sample follows a full frame (160 ns, 5.7 time constants at slow_cold), so
+  up to 0.4 precise LSB of B's last fast sample can remain there. ``modes_typical`` runs at tt only and
+  does not see this.
 
 Logic
 -----
@@ -196,3 +310,407 @@ Logic
   ``sg13g2_dfrbpq_1``, so the figures were replaced by that cell's.
 - The whole-circuit decks first held ``rst_n`` low for two falling edges only. The logic needs four to
   leave reset with known plate states, so ``rst_n`` now rises at 5.25 clock periods.
+
+Layout
+------
+
+Both arrays and their drivers are drawn by ``scripts/layout/lavra_cdac.py`` (``make layout``) in plain
+klayout.db. Each array is a 10 by 13 grid of 2.5 um units at a 4.6 um pitch inside a ring of 50 dummy
+units whose plates are both on vss. Every group is point-symmetric about the array's centre, so its
+centroid lies there, except the three single units, which sit beside the centre one pitch off. Groups
+11 and 12 fill whole columns and column segments in turn across the width, and the smaller groups fill
+segments towards the middle. The 130th place holds a dummy on vss. Bottom plates reach Metal3 lines
+below the array on Metal4 tracks under the plates, the top plates are joined by a TopMetal1 strip on
+each row, and the 14 drivers sit in one row under the lines with their substrate and well ties. xtie
+sits under the half unit's own plate with a substrate tie of its own.
+
+The figures below are for the layout that the script now draws. The check figures come from
+``signoff run signoff/lavra_cdac.toml --only drc,lvs,pex -j 2``, the capacitances are summed from
+``build/extracted/lavra_cdac.spice`` as written by ``signoff extract signoff/lavra_cdac.toml lavra_cdac``,
+and the project's rule figures come from
+``python3 scripts/layout/rules.py build/layout/lavra_cdac.gds --netlist circuits/lavra_cdac.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DRC errors in the kit's deck (main and maximal rules)
+     - 0
+   * - LVS
+     - match, 316 devices and 32 ports
+   * - lavra_cdac.area_um2
+     - 11925 (two arrays of 69.8 by 84.2 um, 2 um apart)
+   * - lavra_cdac.wiring_fF
+     - 569.2
+   * - Top plate to vss, each array
+     - 17.3 fF, 1.8 units of 9.78 fF at tt
+   * - Top plate to the bottom plates, each array
+     - 54.1 fF
+   * - Half unit's middle node, all wiring
+     - 4.5 fF
+   * - LU.b, wide-line space and missing-label findings
+     - 0, 0, 0
+   * - ``signoff extract`` run time
+     - 1.2 s
+   * - Whole ``signoff run signoff/lavra_cdac.toml -j 2``
+     - 17.7 s and 21.3 s in two runs
+
+The top plate's 17.3 fF to vss compares with the 6 fF (0.61 unit) that the schematic carried as
+``ctop``. Its 54.1 fF to the bottom plates switches with them and is about 0.43 fF a unit in every
+group (0.36 to 0.46 fF). Magic puts 40 aF per um of MIM edge between the plates, 0.40 fF a unit, and
+the kit's cap_cmim model holds the same 40 aF per um as its own perimeter term, so that part is
+probably counted twice. It scales every group alike.
+
+The bottom-plate wiring of array A, without its coupling to the top plate, against the loads that the
+schematic estimated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted, fF
+     - Estimated, fF
+   * - bot0, bot1, bot2
+     - 11.1, 9.2, 10.5
+     - 3.8
+   * - bot3, bot4
+     - 14.2, 14.5
+     - 4.6
+   * - bot5, bot6
+     - 15.1, 15.5
+     - 6.2
+   * - bot7, bot8
+     - 19.9, 20.1
+     - 9.4
+   * - bot9, bot10
+     - 29.0, 26.3
+     - 15.8
+   * - bot11, bot12
+     - 46.5, 46.7
+     - 28.6
+   * - bot13
+     - 12.8
+     - 4.6
+
+We kept the driver sizes. The whole-circuit benches have not been run on the extracted arrays yet.
+
+- The first LVS run failed because the schematic held the estimated wire loads (``ctop``, ``cbot0``
+  to ``cbot13``), which are ideal elements. They were removed.
+- The first placement spread every group over the whole array, and each column carried up to eight
+  Metal4 tracks at the least pitch, run under other groups' plates. bot11 came out at 259 fF of wiring,
+  104 fF of it to bot12, and the total wiring at 1548 fF. Groups now fill column segments, so most
+  tracks run under their own group's plates and are spread apart, and the Metal3 lines went from a
+  0.6 um to a 1.0 um pitch. This took bot11 to 60.5 fF with its top coupling and the total to 569 fF,
+  and the area from 11132 to 11925 square um.
+- With the ring dummies' TopMetal1 over the whole unit, the top plate had 19.3 fF to vss in each
+  array. A dummy's TopMetal1 now covers only its outer half, which gave 17.0 fF in that placement.
+- At a 4.6 um pitch a TopVia1 from the half node's TopMetal1 down to its Metal5 cannot keep the
+  1.64 um TopMetal1 space to the top plates. The two middle rows are therefore 6.2 um apart, and the
+  landings of the half node and of the spare dummy lie in that gap.
+- The kit's pmos PCell drew a Substrate (40/0) rectangle over part of its drain at every width tried
+  (0.8 to 5 um). Its effect on the decks was not traced. The devices and units are drawn with
+  klayout.db instead of the PCells.
+- The planted fault ``tests/faults/bottom_plate_spacing.patch`` lays the Metal4 tracks at a 0.40 um
+  pitch. ``signoff run signoff/lavra_cdac.toml --only faults -j 2`` reports it caught by DRC, with
+  M4.b (4 places) and M4.c1 (2 places) failing.
+
+Crossings
+---------
+
+Before the corners count as closed, we ran each block's shortest bench once at the crossings of
+the specification's ranges (1.08 to 1.32 V, 0 to 85 C), outside CI. Each crossing is a locked corner
+with one or two of its conditions moved. vddd follows vdd everywhere. The design has no HBT, so hbt
+stays with the transistors' side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd, V
+     - Temperature, C
+     - res, cap
+     - hbt
+     - Made from
+   * - slow_cold
+     - ss
+     - 1.08
+     - 0
+     - wcs
+     - wcs
+     - the locked corner itself
+   * - fast_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - bcs
+     - fast_hot at low supply
+   * - slow_cold_bcs
+     - ss
+     - 1.08
+     - 0
+     - bcs
+     - wcs
+     - slow_cold with fast passives
+   * - fast_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+     - bcs
+     - fast_hot with slow passives
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+     - wcs
+     - slow_cold at 85 C
+   * - fast_cold
+     - ff
+     - 1.32
+     - 0
+     - bcs
+     - bcs
+     - fast_hot at 0 C
+
+signoff cannot change a corner's res or cap from the command line, so ``make crossings`` first runs
+``scripts/crossings.py``. It writes ``build/crossings/crossings.toml`` from ``signoff/lavra.toml`` and
+the limits file that it includes, with the same cells, ``[spice]`` options, the gate, comparator,
+trim and noise benches with their rows, and the locked corners plus the five moved ones. The target
+then runs ``signoff sim build/crossings/crossings.toml BENCH --corner CROSSING --samples 0 -j 1
+--out build/crossings/BENCH.CROSSING`` for every bench and crossing, one at a time, and keeps each
+printout with its wall time in ``build/crossings/BENCH.CROSSING.txt``. Every figure below is from
+that run. In it the gate bench simulated lavra_cdac as extracted from ``build/layout/lavra_cdac.gds``,
+and the comparator stayed schematic. Its runs took 643 s in all.
+
+We also ran the supply and temperature crossings from the project's configuration, as
+``signoff sim signoff/lavra.toml BENCH --corner slow_cold`` or ``--corner fast_hot`` with
+``--at vdd=1.08``, ``--at temp=85`` or ``--at temp=0``, two at a time. Each ``--at`` takes one name,
+because commas make a sweep. The comparator and trim runs also took ``--at vddd=1.08``. signoff
+refuses a parameter that a deck never uses, and the gate and noise decks use none. The two passive
+crossings came from the generated configuration. These runs gave the same comparator, trim and noise
+figures as the tables. They simulated lavra_cdac's schematic with its estimated wire loads, and
+their gate figures reached the same verdicts, with injection residues up to 0.66 mV away from the
+table's.
+
+At the three ff crossings, ngspice stopped the gate bench's transient with "timestep too small" at
+its last point (150 ns), and signoff voided the run. Every measure of the bench lies at or before
+145.9 ns and had been taken, so the gate figures there are read from each run's ``run.log``. Copies
+of two such decks ending at 147 ns (fast_hot_low and fast_hot_wcs, schematic arrays, run directly
+in ngspice) gave the same figures to the last digit, and the fast_hot_wcs copy stopped again at
+its own last point.
+
+Input gate, from the ``gate`` bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+     - slow_hot
+     - fast_cold
+   * - R_on max, Ohm (at V)
+     - 2638 (0.585)
+     - 638 (0.675)
+     - 2638 (0.585)
+     - 402 (0.935)
+     - 1541 (0.63)
+     - 414 (0.88)
+   * - R_on at 0, mid, top, Ohm
+     - 127, 1916, 353
+     - 149, 494, 307
+     - 127, 1916, 353
+     - 124, 296, 251
+     - 164, 1187, 399
+     - 97, 284, 222
+   * - Tracking, mV
+     - 0.122
+     - 0.033
+     - 0.037
+     - 0.039
+     - 0.035
+     - 0.008
+   * - Gate off, ns
+     - 0.178
+     - 0.118
+     - 0.178
+     - 0.086
+     - 0.183
+     - 0.081
+   * - Injection at 0, mid, top, mV
+     - -3.36, +0.74, +5.26
+     - -5.25, +0.58, +8.30
+     - -4.00, +0.89, +6.31
+     - -6.27, +0.37, +9.63
+     - -3.41, +0.67, +5.50
+     - -7.70, +0.40, +11.34
+   * - Linear part, units
+     - 1.02
+     - 1.61
+     - 1.22
+     - 1.54
+     - 1.06
+     - 1.85
+   * - Bow, mV
+     - -0.21
+     - -0.94
+     - -0.26
+     - -1.31
+     - -0.37
+     - -1.43
+   * - Residue at 0, top, mV
+     - +2.18, -3.12
+     - +0.29, -0.09
+     - +1.54, -2.08
+     - -0.73, +1.24
+     - +2.13, -2.89
+     - -2.16, +2.95
+   * - Leakage at 0, top, mV
+     - +0.002, -0.011
+     - +5.609, -4.826
+     - +0.002, -0.013
+     - +5.429, -4.535
+     - +0.187, -0.161
+     - +0.182, -0.150
+   * - Feedthrough, mV
+     - 0.000
+     - 0.065
+     - 0.000
+     - 0.062
+     - 0.002
+     - 0.002
+   * - Run
+     - completed
+     - voided at 150 ns
+     - completed
+     - voided at 150 ns
+     - completed
+     - voided at 150 ns
+   * - Wall time, s
+     - 75
+     - 69
+     - 75
+     - 77
+     - 67
+     - 81
+
+The comparator, from the ``comparator``, ``trim`` (``--samples 0``, no mismatch) and ``noise``
+benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+     - slow_hot
+     - fast_cold
+   * - delay_ns, worse polarity
+     - 0.939
+     - 0.636
+     - 0.939
+     - 0.444
+     - 0.970
+     - 0.407
+   * - Delay at +1 mV, -1 mV, ns
+     - 0.895, 0.939
+     - 0.593, 0.636
+     - 0.897, 0.939
+     - 0.422, 0.444
+     - 0.887, 0.970
+     - 0.379, 0.407
+   * - energy_fj, per decision
+     - 188
+     - 235
+     - 192
+     - 378
+     - 199
+     - 351
+   * - trim_step_mv
+     - 0.84
+     - 1.00
+     - 0.79
+     - 1.13
+     - 0.96
+     - 0.92
+   * - Offset at trim 0, mV
+     - -0.06
+     - -0.32
+     - -0.06
+     - -0.46
+     - -0.20
+     - -0.36
+   * - Best code, offset there, mV
+     - 0, 0.06
+     - 0, 0.32
+     - 0, 0.06
+     - 0, 0.46
+     - 0, 0.20
+     - 0, 0.36
+   * - Codes measured
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+   * - input_noise_uv, an estimate
+     - 780
+     - 616
+     - 747
+     - 578
+     - 775
+     - 490
+   * - Integration time, ns
+     - 0.267
+     - 0.198
+     - 0.290
+     - 0.146
+     - 0.273
+     - 0.134
+   * - Wall time of comparator, s
+     - 3.1
+     - 3.0
+     - 3.3
+     - 3.1
+     - 3.4
+     - 4.5
+   * - Wall time of trim, s
+     - 27
+     - 28
+     - 27
+     - 33
+     - 26
+     - 31
+   * - Wall time of noise, s
+     - 1.3
+     - 1.3
+     - 1.4
+     - 1.3
+     - 1.3
+     - 1.5
+
+Where the blocks miss:
+
+- The gate's injection residue is over the plan's 0.84 mV at five of the six crossings, worst at
+  slow_cold (-3.12 mV at the top) and fast_cold (+2.95 mV). Only fast_hot_low stays within.
+- The gate's leakage is over the plan's 0.2 mV at fast_hot_low (5.61 mV) and fast_hot_wcs
+  (5.43 mV), as at fast_hot. At slow_hot (0.187 mV) and fast_cold (0.182 mV) it is within by less
+  than 10 percent.
+- The noise estimate is over the own row's 200 uV at every crossing, from 490 uV at fast_cold to
+  780 uV at slow_cold.
+
+R_on stays under the plan's 3 kOhm (2638 Ohm at slow_cold, the same at slow_cold_bcs, since no kit
+resistor lies in the gate). The trim step stays under the plan's 2 mV (1.13 mV at fast_hot_wcs).
+comparator_delay holds everywhere against the specification's 1.2 ns, but its worst case is
+slow_hot (0.970 ns), not slow_cold (0.939 ns), so the locked corners do not contain the worst delay.
+No block stopped working at a crossing. Every comparator decision flipped, and every trim search
+ended at code 0 after five codes, because the offset without mismatch is under one step.

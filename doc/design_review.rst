@@ -2,8 +2,9 @@ Design review
 =============
 
 Two readings of the plan found the faults below by hand calculation: R1 to R11 before design work, and
-S1 to S3 later. The change made for S3 has not yet had a reading of its own. Every figure in a failing
-case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
+S1 to S3 later. The change made for S3 has not yet had a reading of its own. F1 to F3 came from runs of
+the built circuit on a clean clone, and their figures are from those runs. Every other figure in a
+failing case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
 *serious* where a row of the specification fails without the fix, and *minor* otherwise.
 
 .. list-table::
@@ -114,3 +115,29 @@ case below is a hand estimate, not a simulation, unless the last column names a 
        reference input, A switches as before, and the last half-unit step is a half-unit capacitor of two
        units in series, switched on A or B. That capacitor is also each array's termination.
      - ``precise_codes``, ``modes_typical``.
+   * - F1
+     - A clean-clone CI on another machine of the same kind: every fast, precise and modes run reached
+       only 12 to 14 of its codes when its 15-minute time-out struck (174 core-minutes in 22.6 minutes).
+     - serious
+     - The decks run at reltol 1e-3 with a 100 ps step, which halved a fast run at tt with the same
+       codes. Whole-circuit time-outs are 30 minutes, and ``scripts/check.sh`` signs off every
+       configuration and prints each stage's wall time.
+     - The CI log; the run times in the design notes.
+   * - F2
+     - The fast deck failed its operating point at tt for a first input of 0.666 of vdda, and the
+       precise deck for 0.862.
+     - serious
+     - Every whole-circuit deck ramps its supplies, vref, vin and pins up from 0 with rst_n low, so the
+       operating point at t = 0 is all zeros.
+     - ``startup`` bench, rows ``startup_fast`` (first inputs 0, 0.666, 0.67 and 1.0) and
+       ``startup_precise`` (0, 0.67, 0.862 and 1.0) at every corner.
+   * - F3
+     - Codes of other inputs bound the analog error from below at 0.86 fast LSB at fast_hot and 0.53
+       precise LSB at slow_cold, so ``fast_inl`` could not be met by a model that agrees.
+     - serious
+     - See the design notes, "Accuracy". Two causes were found and mended: the comparator's returned
+       channel charge entered the plate when the mux closed on the falling clock edge (delay cells now
+       hold the reset on until it has drained), and the gain compensation was re-sized on the extracted
+       arrays. The spread of the gain over the corners remains.
+     - Own rows ``fast_analog_error`` and ``precise_analog_error`` (0.5 LSB, every corner), which the
+       ``fast`` and ``precise`` benches print from the comparator input before each last decision.

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Build, project tests, whole sign-off run and the pending list, with the wall time of each stage.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -22,7 +21,25 @@ stage() {
 stage build make all || { echo "build failed"; exit 1; }
 stage unit make unit
 stage rtl-test make rtl-test
-stage signoff signoff run signoff/lavra.toml
+
+# SIGN-OFF OF EVERY CONFIGURATION
+# The arrays' configuration is short and goes first, so its DRC and LVS report
+# early; the whole-circuit configuration takes most of the run.
+configs=(signoff/lavra_cdac.toml signoff/lavra.toml)
+for config in signoff/*.toml; do
+    case "$config" in
+        *.limits.toml|signoff/lavra_cdac.toml|signoff/lavra.toml) ;;
+        *) configs+=("$config") ;;
+    esac
+done
+for config in "${configs[@]}"; do
+    if [ ! -f "$config" ]; then
+        echo "missing configuration: $config"
+        failed+=("$config")
+        continue
+    fi
+    stage "signoff:$(basename "$config" .toml)" signoff run "$config"
+done
 
 echo "=== signoff/pending (rows not met and parts not built)"
 cat signoff/pending

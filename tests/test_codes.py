@@ -120,3 +120,39 @@ class OffsetBracket(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class AnalogError(unittest.TestCase):
+    def test_known_answers(self):
+        # fast code 64 decides its last bit at 65/128 of vdda, 9.375 mV above vin = vdda/2
+        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 64, -9.375e-3, 1.2), 0.0)
+        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 65, -9.375e-3, 1.2), 0.0)
+        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 64, -4.6875e-3, 1.2), 0.5)
+        self.assertAlmostEqual(codes.analog_error("precise", 0.5, 128, 0.0, 1.2), 1.0)
+        self.assertAlmostEqual(codes.analog_error("precise", 0.5, 128, -9.375e-3, 1.2), -1.0)
+
+    def test_threshold_from_the_bits_above(self):
+        self.assertAlmostEqual(codes.last_threshold("fast", 0), 1 / 128)
+        self.assertAlmostEqual(codes.last_threshold("fast", 127), 127 / 128)
+        self.assertAlmostEqual(codes.last_threshold("precise", 2), 3 / 256)
+
+    def test_worst_in_both_orders(self):
+        inputs = [("fast", 0, 0.5), ("fast", 1, 0.5)]
+        got = [(1, 64, 0, "fast"), (2, 64, 1, "fast")]
+        for first, second in ((-4.6875e-3, -11.25e-3), (-11.25e-3, -4.6875e-3)):
+            text = f"cmp_delta_0_7 = {first}\ncmp_delta_1_7 = {second}\n"
+            errors = codes.analog_errors("fast", inputs, got, text, 1.2)
+            self.assertAlmostEqual(max(abs(error) for error in errors), 0.5)
+
+    def test_precise_reads_the_residue(self):
+        inputs = [("precise", 0, 0.25)]
+        text = "residue_0 = -4.6875e-3\ncmp_delta_0_7 = 1.0\n"
+        self.assertAlmostEqual(codes.analog_errors("precise", inputs, [(1, 64, 0, "precise")], text, 1.2)[0], 0.0)
+
+    def test_missing_or_garbled_measure_fails(self):
+        inputs = [("fast", 0, 0.5), ("fast", 1, 0.5)]
+        got = [(1, 64, 0, "fast"), (2, 64, 1, "fast")]
+        for text in ("cmp_delta_0_7 = 1e-3\n", "cmp_delta_0_7 = 1e-3\ncmp_delta_1_7 = nan\n",
+                     "cmp_delta_0_7 = 1e-3\ncmp_delta_1_7 = failed\n", ""):
+            with self.assertRaises(codes.BadInput):
+                codes.analog_errors("fast", inputs, got, text, 1.2)

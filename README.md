@@ -30,35 +30,50 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-All figures are from the schematic (hand-written SPICE with estimated wire loads; nothing is drawn or
-extracted yet). Unless a line says otherwise they come from one run of `signoff run signoff/lavra.toml`
-on 2026-12-23 (14.5 minutes on 8 cores, verdict SIGNOFF OPEN), read from its `spec/table.md` and the
-benches' logs. Rows not yet met and parts not yet built are in `signoff/pending`.
+The arrays and their drivers are drawn and extracted; the comparator, the switches, the gain
+compensation and the kit cells around them are schematic with estimated wire loads. Every whole-circuit
+figure below is from transistors with the extracted arrays (marked *ext.*); comparator figures are from
+the schematic (*sch.*). Unless a line says otherwise the figures come from one run of `make check` on
+2026-12-24 (both configurations, 14.5 minutes on 8 cores; `lavra_cdac` SIGNOFF PASS, `lavra` SIGNOFF
+OPEN), read from `build/signoff/*/spec/table.md` and the benches' logs. The analog error is the
+comparator input before the last decision against its ideal value, in LSB of the mode, so it shows the
+margin that a code error of 1 hides. Rows not yet met and parts not yet built are in `signoff/pending`.
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| fast_codes: largest code error, 16 inputs, 200 MHz | at most 1 LSB | 1 | 1 | 1 |
-| precise_codes: largest code error, 8 inputs, 100 MHz | at most 1 LSB | 0 | 1 | 1 |
-| modes_typical: fast, precise, fast, with the mode changes | at most 1 LSB | 1 | not run (tt row) | not run (tt row) |
-| fast_codes_250 (stretch): 16 inputs, 250 MHz | at most 1 LSB | 1 | not run (tt row) | not run (tt row) |
-| fast_power: vdda power, 200 MHz | at most 150 uW | 104.5 | 82.8 (printed, tt row) | 135.7 (printed, tt row) |
-| comparator_delay: 1 mV through the mux and an array | at most 1.2 ns | 0.61 | 0.94 | 0.44 |
-| offset_trimmed: 24 mismatch samples, best code each | at most 1.5 mV | 0.42 | 0.39 (1) | 0.56 (1) |
-| offset_untrimmed_sigma (reported) | none | 4.0 mV | 4.7 mV (1) | 5.1 mV (1) |
-| comparator_noise (own row, .noise estimate) | at most 200 uV | 592, **unmet** | 780, **unmet** | 569, **unmet** |
+| fast_codes: largest code error, 16 inputs, 200 MHz (ext.) | at most 1 LSB | 0 | 1 | 1 |
+| fast_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.19 | 0.62, **unmet** | 0.51, **unmet** |
+| precise_codes: largest code error, 8 inputs, 100 MHz (ext.) | at most 1 LSB | 1 | 1 | 1 |
+| precise_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.38 | 1.00, **unmet** | 1.15, **unmet** |
+| modes_typical: fast, precise, fast, with the mode changes (ext.) | at most 1 LSB | 0 | not run (tt row) | not run (tt row) |
+| fast_codes_250 (stretch): 16 inputs, 250 MHz (ext.) | at most 1 LSB | 0 (analog 0.20) | not run (tt row) | not run (tt row) |
+| startup_fast, startup_precise: first code after power-up, 8 first inputs (ext.) | at most 1 LSB | 0 | 0 | 0 |
+| fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 107.8 | 84.3 (printed, tt row) | 137.9 (printed, tt row) |
+| comparator_delay: 1 mV through the mux and an array (sch.) | at most 1.2 ns | 0.61 | 0.94 | 0.44 |
+| offset_trimmed: 24 mismatch samples, best code each (sch.) | at most 1.5 mV | 0.42 | 0.39 (1) | 0.56 (1) |
+| offset_untrimmed_sigma (reported, sch.) | none | 4.0 mV | 4.7 mV (1) | 5.1 mV (1) |
+| comparator_noise (own row, .noise estimate, sch.) | at most 200 uV | 592, **unmet** | 780, **unmet** | 569, **unmet** |
+| array_fast_dnl: each array's switched weights, 8 mismatch samples (ext.) | at most 0.5 LSB | 0.17 worst | not run (tt row) | not run (tt row) |
+| lavra_cdac DRC, LVS, own rules (LU.b, wide-line space, port labels) | zero, match | 0, match, 0 | | |
 | fast_dnl, fast_inl, precise_dnl, model_agrees_* (model) | see the limits | not built | not built | not built |
 | logic_bench, logic_reset, flow_* (logic) | see the limits | not built | not built | not built |
-| Systematic offset at trim 0, fast bench (bracket width) | none | -0.59 mV (0.42) | -0.12 mV (-0.20) | -0.24 mV (0.22) |
-| Largest comparator input before the last precise decision | none | 3.3 mV | 4.4 mV | 4.7 mV |
-| Plate extremes, fast bench | none | -0.015 to 1.239 V | -0.010 to 1.107 V | -0.018 to 1.348 V |
+| Systematic offset at trim 0, fast bench (bracket width) | none | -0.73 mV (2.89) | 0.93 mV (-6.15) | -0.26 mV (0.05) |
+| Largest comparator input before the last precise decision | none | 5.0 mV | 3.9 mV | 5.1 mV |
+| Plate extremes, fast bench | none | -0.014 to 1.214 V | -0.010 to 1.085 V | -0.018 to 1.335 V |
 
 (1) `signoff sim signoff/lavra.toml trim --corner C --samples 24`, run once outside CI on 2026-12-23:
 signoff draws mismatch samples at the typical corner only.
 
 The systematic offset of the fast bench is read from the whole circuit's own decisions: it lies above
 the largest comparator input decided 0 and below the smallest decided 1, and the line gives the middle
-of that bracket and its width; a negative width (slow_cold) means that no single threshold explains
-every decision, by 0.2 mV.
+of that bracket and its width. A negative width means that no single threshold explains every
+decision. At slow_cold it is -6.15 mV, because the input is read just before the rising edge and the
+comparator's own charge moves both inputs during the decision.
+
+The arrays take 11925 square um (two arrays of 69.8 x 84.2 um with their driver rows). Their layout, from
+`scripts/layout/png.py` on the GDS that `scripts/layout/lavra_cdac.py` draws:
+
+![lavra_cdac layout](doc/lavra_cdac_layout.png)
 
 ## Pins
 
@@ -67,7 +82,7 @@ every decision, by 0.2 mV.
 | vin | analog in | Input, 0 to vdda, from a source of up to 1 kOhm |
 | vref | analog in | vdda/2 from outside through up to 1 kOhm, decoupled on chip |
 | clk | in | 200 MHz in fast mode, 100 MHz in precise mode (250 MHz stretch) |
-| rst_n | in | Asynchronous assert, synchronous release; hold low for at least four falling edges |
+| rst_n | in | Asynchronous assert, synchronous release; hold low for at least four falling edges, and for 300 ns after power-up before a precise conversion |
 | mode | in | 0 fast, 1 precise; applied at the next frame boundary |
 | trim[4:0] | in | Comparator trim, sign-magnitude: trim[3:0] the magnitude (0 adds nothing), trim[4] low moves the threshold down and high moves it up; 0.84 to 1.14 mV a step from slow_cold to fast_hot (trim bench, design notes) |
 | code[7:0] | out | Fast mode uses code[6:0] with code[7] low |
@@ -78,24 +93,30 @@ every decision, by 0.2 mV.
 ## Use
 
 The tools are those of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13, Python 3 with pytest, GNU make, and the sign-off command `signoff`, which the project needs
-and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then the
-rows and parts not yet met are listed, with their figures and reasons, in `signoff/pending`.
+Verilog 13, KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with pytest, GNU
+make, and the sign-off command `signoff`, which the project needs and does not contain. Only a last
+line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then the rows and parts not yet met are
+listed, with their figures and reasons, in `signoff/pending`.
 
-Convert the known inputs of `tests/cases/` in both modes at the typical corner and print the codes:
+Draw the arrays (`build/layout/lavra_cdac.gds`) and render the layout picture
+(`doc/lavra_cdac_layout.png`, made by `scripts/layout/png.py`):
+
+    make layout
+    make layout-png
+
+Convert the known inputs of `tests/cases/` in both modes at the typical corner and print the codes with
+the analog error of each:
 
     make convert
 
-It runs the fast bench (at 200 and 250 MHz, in parallel) and then the precise bench through
-`signoff sim`, about 20 minutes in all, and prints each input, its ideal code and the code converted.
-
-Run the tests (build, the project's own tests, the whole sign-off run and the pending list, with the
-wall time of each stage):
+Run the tests (build, the project's own tests, `signoff run` on every configuration in `signoff/` and
+the pending list, with the wall time of each stage):
 
     make check
 
 `.ci/run` installs what these use and runs `make check`. `make gate` runs the input gate's bench at the
-three corners.
+three corners, and `make crossings` runs the gate, comparator, trim and noise benches at the crossings
+of the supply, temperature and process ranges (results in the design notes).
 
 ## Files
 
@@ -104,6 +125,7 @@ three corners.
 | circuits/ | lavra_tgate, lavra_cdac, lavra_comparator (leaf blocks) and lavra_core (the analog top) |
 | rtl/ | lavra_sar and lavra_ctrl |
 | benches/ | ngspice decks, the co-simulation wrapper and bridges, the stimulus generator and post scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | the project's tests, known inputs (cases/) and planted faults (faults/) |
-| doc/ | architecture, design review and design notes |
+| doc/ | architecture, design review, design notes and the layout picture |
