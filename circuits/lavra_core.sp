@@ -51,7 +51,8 @@ xvref_copy vref comp_ref vref_on_late vdda vss lavra_tgate wn=2u wp=3.4u l=0.2u 
 * muxes and the vref copy gate. A plate that joined comp_in at that moment took
 * the charge in, 3 mV at tt. Two delay cells on each request keep the reset
 * and the copy gate closed until the charge has drained to vref, about 1 ns.
-* At slow_cold a mux then closes 0.6 ns before the next rising edge.
+* By the kit's Liberty a mux then closes about 0.7 ns before the next rising
+* edge at slow_cold.
 xmux_a_delay_1 mux_a_d1 mux_a vddd vss sg13g2_dlygate4sd3_1  $ kit cell, 0.4 ns at tt, 0.7 ns at slow_cold
 xmux_a_delay_2 mux_a_late mux_a_d1 vddd vss sg13g2_dlygate4sd3_1
 xmux_b_delay_1 mux_b_d1 mux_b vddd vss sg13g2_dlygate4sd3_1

@@ -282,7 +282,8 @@ part of A's injection.
 - The first precise conversion after power-up read 2.5 mV higher than later ones at slow_cold, and
   code 3 came out for code 1 (full precise bench). Array B's plate charges to vref only once the mode
   synchroniser has set ref_b, through ref_b and the vref copy gate in series, with a 28 ns time
-  constant at slow_cold read from the plate's waveform. The logic left reset 90 ns after that, so B's
+  constant at slow_cold. That constant was read from top_b's waveform in the same precise deck at
+  slow_cold, run once in ngspice with its nodes written out (not kept). The logic left reset 90 ns after that, so B's
   plate still sat 2.9 mV below vref at the first sampling instant. rst_n must now stay low for 300 ns
   after power-up before a precise conversion, and the precise deck holds it for 30.25 periods. The
   fast deck keeps 5.25 periods. The ``startup`` bench holds rst_n for the same times. After a mode
