@@ -70,7 +70,7 @@ The input gate must reach 3 kOhm at slow_cold for vin from 0 to vdda. At that si
 off muxes, the top-plate wiring and the linear part of the gate's injection give each plate several
 units of capacitance that sample vin but never switch, and each such unit shrinks the transfer around
 vref by about 0.5 fast LSB at the ends. Each plate therefore carries a compensation capacitor of about
-4.8 units, split in two halves and sized on the extracted arrays. While the plate tracks, a half's
+4.8 units (two 3.9 um squares at the kit's MIM density), split in two halves and sized on the extracted arrays. While the plate tracks, a half's
 plate side sits at one rail and its far side follows vin. After the sampling instant the plate side
 joins the plate and the far side goes to the other rail. Since the two rails sum to twice vref, this
 removes the capacitor's value from the sampling capacitance without an offset, and the opposite rails of
@@ -121,7 +121,7 @@ precise mode.
 The comp_in reset gate is no output of the logic. lavra_core derives it with kit cells as the NOR of
 both mux requests and both mux enables, and enables a mux only while the reset is off, so a mux cannot
 close before the reset gate is off whatever the skew between the logic's outputs. Each mux request and
-the vref copy gate's enable pass through two kit delay cells first (about 0.8 ns at tt), because the
+the vref copy gate's enable pass through two kit delay cells first (about 0.8 ns at tt by the kit's Liberty), because the
 comparator returns its input pair's channel charge to both inputs on every falling edge, and a plate
 that joined comp_in at that moment would keep it.
 

@@ -247,6 +247,12 @@ designing. The copies and their case file were not kept.
 - The compensation's hold switch (0.5/1 um) barely conducts at mid-rail at slow_cold, which left the
   compensation short there. 2/4 um flattened slow_cold to 0.47 LSB, but its PMOS took 3 mV of channel
   charge off the plate and pushed fast_hot to 0.95 LSB. An equal-width 1/1 um switch is kept.
+- The extracted bottom plates carry 2 to 3 times the estimated wiring (bot11 46.5 fF against
+  28.6 fF), so the drivers' settling was measured again. The ``settle`` deck (32-unit half switching,
+  plate read through mux_a), run by ``signoff sim`` from a temporary configuration that lists the
+  drawn lavra_cdac, settles the plate to 0.1 fast LSB in 0.72 ns at tt and 1.11 ns at slow_cold, and
+  comp_in in 0.85 and 1.63 ns, against 2.0 ns at 200 MHz. The driver sizes were kept. The deck is in
+  no configuration of the project.
 
 .. list-table:: Largest fast analog error, 8 inputs, LSB (extracted arrays, delay cells)
    :header-rows: 1

@@ -70,7 +70,7 @@ of that bracket and its width. A negative width means that no single threshold e
 decision. At slow_cold it is -6.15 mV, because the input is read just before the rising edge and the
 comparator's own charge moves both inputs during the decision.
 
-The arrays take 11925 square um (two arrays of 69.8 x 84.2 um with their driver rows). Their layout, from
+The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arrays of 69.8 x 84.2 um with their driver rows, measured on the GDS). Their layout, from
 `scripts/layout/png.py` on the GDS that `scripts/layout/lavra_cdac.py` draws:
 
 ![lavra_cdac layout](doc/lavra_cdac_layout.png)
