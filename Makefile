@@ -7,10 +7,13 @@ CONFIG := signoff/lavra.toml
 RTL := rtl/lavra_sar.sv rtl/lavra_ctrl.sv
 COSIM := build/rtl/lavra_cosim.vvp
 STIMULI := build/stimulus/fast.inc build/stimulus/precise.inc build/stimulus/modes.inc
+MODEL := model/lavra_model.sv model/lavra_model_core.sv model/lavra_model_params.sv
+DRIVERS := build/model/lavra_transitions_tb.vvp build/model/lavra_codes_tb.vvp build/model/lavra_sine_tb.vvp
+MODEL_PARAMS := tests/cases/model_nominal.params
 
-.PHONY: all rtl stimulus unit rtl-test test signoff check convert gate layout layout-png crossings clean
+.PHONY: all rtl stimulus model model-verilator unit logic test signoff check convert gate layout layout-png crossings flow datasheet clean
 
-all: rtl stimulus layout
+all: rtl stimulus layout model
 
 # LOGIC FOR THE WHOLE-CIRCUIT DECKS
 rtl: $(COSIM)
@@ -26,18 +29,35 @@ build/stimulus/%.inc: tests/cases/%.txt benches/stimulus.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/stimulus.py $* > $@.tmp && mv $@.tmp $@
 
+# REAL-NUMBER MODEL AND ITS DRIVERS
+model: $(DRIVERS)
+
+build/model/%.vvp: model/%.sv $(MODEL) $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s $* -o $@ $(MODEL) model/$*.sv $(RTL)
+
+# Both simulators must write the same transitions, to the last digit. The C++ compile keeps
+# every real operation rounded on its own, as Icarus does.
+build/model/verilator/lavra_transitions_tb: model/lavra_transitions_tb.sv $(MODEL) $(RTL)
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wall -j 2 -CFLAGS -ffp-contract=off --top-module lavra_transitions_tb \
+	  -Mdir $(@D) -o lavra_transitions_tb $(MODEL) model/lavra_transitions_tb.sv $(RTL)
+
+model-verilator: build/model/verilator/lavra_transitions_tb build/model/lavra_transitions_tb.vvp
+	rm -f build/model/transitions_verilator.txt build/model/transitions_icarus.txt
+	build/model/verilator/lavra_transitions_tb +params=$(MODEL_PARAMS) +out=build/model/transitions_verilator.txt
+	vvp -n build/model/lavra_transitions_tb.vvp +params=$(MODEL_PARAMS) +out=build/model/transitions_icarus.txt
+	cmp build/model/transitions_verilator.txt build/model/transitions_icarus.txt
+
 # PROJECT TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-rtl-test: build/rtl/lavra_ctrl_tb.vvp
-	vvp -n $<
+# The logic bench and the reset test around the model, compiled afresh on every run.
+logic:
+	$(PYTHON) benches/logic.py --check
 
-build/rtl/lavra_ctrl_tb.vvp: tests/rtl/lavra_ctrl_tb.sv $(RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -s lavra_ctrl_tb -o $@ tests/rtl/lavra_ctrl_tb.sv $(RTL)
-
-test: unit rtl-test
+test: unit logic
 
 # SIGN-OFF
 signoff: all
@@ -91,6 +111,14 @@ crossings: layout
 	    [ $${PIPESTATUS[0]} -ne 2 ] || exit 1; \
 	  done; \
 	done
+
+# STOCK OPENROAD FLOW ON THE LOGIC
+flow:
+	$(PYTHON) benches/flow.py
+
+# DATASHEET PLOTS AND FIGURES FROM THE LAST SIGN-OFF RUN
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/lavra doc/datasheet
 
 clean:
 	rm -rf build

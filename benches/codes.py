@@ -12,11 +12,19 @@ systematic offset at the run's trim code as the bracket that the decisions
 leave: above the largest difference decided 0 and below the smallest decided 1.
 offset_trim0_mv is its middle and offset_trim0_bracket_mv its width; a negative
 width means the decisions do not agree with any single threshold.
+
+For fast and precise runs it then characterises the blocks on the run's own netlist
+and corner (benches/model.py), converts the same inputs with the real-number model
+at trim 0, and prints model_difference_lsb, the largest code difference between the
+model and the transistors, and model_analog_difference_lsb, the largest difference
+of their analog errors at the last decision.
 """
 import math
 import os
 import re
 import sys
+
+import model
 
 BITS = {"fast": 7, "precise": 8}
 HALVES = {"a": 0, "b": 1}
@@ -166,6 +174,44 @@ def offset_bracket(decisions):
     return max(zeros), min(ones)
 
 
+def read_residues(path):
+    """Lines 'time_ns half volts' that the model's codes driver writes with each code."""
+    residues = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                if len(words) != 3:
+                    raise ValueError
+                value = float(words[2])
+                half = int(words[1])
+                float(words[0])
+            except ValueError:
+                raise BadInput(f"{path}:{number}: expected 'time_ns half volts', got {line.strip()!r}") from None
+            if half not in (0, 1) or not math.isfinite(value):
+                raise BadInput(f"{path}:{number}: out of range: {line.strip()!r}")
+            residues.append(value)
+    return residues
+
+
+def model_differences(inputs, codes, model_codes, analog, model_analog):
+    """Code difference of each input between the model and the transistors, a missing code on
+    either side counting as full scale, and the difference of their analog errors where both exist."""
+    differences, analog_differences = [], []
+    for index, (mode, _, _) in enumerate(inputs):
+        if index >= len(codes) or index >= len(model_codes):
+            differences.append(2 ** BITS[mode])
+            continue
+        differences.append(abs(codes[index][1] - model_codes[index][1]))
+        if index < len(analog) and index < len(model_analog):
+            analog_differences.append(abs(analog[index] - model_analog[index]))
+    if len(codes) > len(inputs) or len(model_codes) > len(inputs):
+        differences.append(max(2 ** BITS[mode] for mode, _, _ in inputs))
+    return differences, analog_differences
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("fast", "precise", "modes"):
         print("usage: codes.py fast|precise|modes", file=sys.stderr)
@@ -192,12 +238,32 @@ def main(argv):
         except (OSError, BadInput, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
+    model_codes, model_analog = [], []
+    if argv[1] in ("fast", "precise"):
+        try:
+            vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
+            if not math.isfinite(vddd):
+                raise BadInput("SIGNOFF_VDDD is not set")
+            codes_path, residues_path = model.agreement(argv[1], folder, vdd, vddd)
+            model_codes = read_codes(codes_path)
+            residues = read_residues(residues_path)
+            if len(residues) != len(model_codes):
+                raise BadInput("the model logged a different number of codes and residues")
+            model_analog = [analog_error(mode, fraction, code[1], residue, vdd) for (mode, _, fraction), code, residue
+                            in zip(inputs, model_codes, residues)]
+        except (OSError, BadInput, ValueError, model.MeasurementError) as error:
+            print(f"error: model: {error}", file=sys.stderr)
+            return 1
     for index, error in enumerate(errors):
         if index < len(inputs) and index < len(codes):
             mode, _, fraction = inputs[index]
             line = f"input {index}: {mode} {fraction:.6f} ideal {ideal_code(mode, fraction)} code {codes[index][1]}"
             if index < len(analog):
                 line += f" analog error {analog[index]:+.3f} LSB"
+            if index < len(model_codes):
+                line += f", model code {model_codes[index][1]}"
+            if index < len(model_analog):
+                line += f" analog error {model_analog[index]:+.3f} LSB"
             print(line)
     if argv[1] == "fast":
         print(f"offset_trim0_mv = {(low + high) / 2 * 1e3:.4f}")
@@ -206,6 +272,13 @@ def main(argv):
         print(f"analog_error_lsb = {max(abs(error) for error in analog):.4f}")
     print(f"codes_logged = {len(codes)}")
     print(f"code_error_lsb = {max(errors)}")
+    if argv[1] in ("fast", "precise"):
+        differences, analog_differences = model_differences(inputs, codes, model_codes, analog, model_analog)
+        if not analog_differences:
+            print("error: no input has both analog errors", file=sys.stderr)
+            return 1
+        print(f"model_analog_difference_lsb = {max(analog_differences):.4f}")
+        print(f"model_difference_lsb = {max(differences)}")
     return 0
 
 

@@ -318,6 +318,113 @@ Logic
 - The whole-circuit decks first held ``rst_n`` low for two falling edges only. The logic needs four to
   leave reset with known plate states, so ``rst_n`` now rises at 5.25 clock periods.
 
+Logic bench
+~~~~~~~~~~~
+
+The logic is checked inside the real-number model, ``lavra_model`` with
+``tests/cases/model_nominal.params`` and the noise off, by two Icarus testbenches that
+``benches/logic.py`` compiles afresh on every run (``make logic``, CI stage ``logic``, and the signoff
+bench ``logic``). They replace ``tests/rtl/lavra_ctrl_tb.sv``, whose comparator stand-in they no longer
+need. Its checks of the plate patterns, gate timing, interlocks, reset exits and mode changes are
+carried over; its closing check that every frame watch had ended became a check, at each sample, that
+the half's last frame has ended.
+
+``tests/rtl/lavra_logic_tb.sv`` runs both modes through:
+
+- the reset state following the mode pin while held, and the first frames after release;
+- inputs at both ends and past both rails (-1 V to vdda + 1 V) in each mode, and random inputs
+  between;
+- every trim code, 0 to 31, with four inputs each in fast mode and three in precise mode;
+- mode changes both ways at every lead of the pin from 1 to 17 falling edges before half A's f_15,
+  half of them 0.3 ns after an edge and half 0.3 ns before the next, with the clock period switched at
+  the boundary where the change is due (leads of 1 and 2 wait for the next frame);
+- the clock held high or low for 150 ns to 1 us in the middle of a conversion or while tracking, three
+  times in each mode;
+- reset asserted in mid-frame six times, at several points of both modes' frames, twice with the mode
+  changed while held, and released either just after a rising or just after a falling edge.
+
+Every code is compared with the ideal code floor((vin - shift) x 2^N / vdda), clipped, where the
+shift is the trimmed threshold referred to vin through the array's attenuation, both read from the
+parameter file. The nominal model is ideal to 1e-4 LSB, so each input is kept at least 0.1 precise LSB
+(0.05 fast LSB) from every shifted transition, the bench checks that margin, and the code must be
+exact. Each frame is also followed edge by edge against the frame tables, and every edge checks the
+interlocks, one-cycle ``valid``, ``half`` and the code latency. A last check makes sure that the trim
+moved codes in both modes (59 fast and 52 precise codes) and that inputs past the rails were
+converted.
+
+The reset test, ``tests/rtl/lavra_reset_tb.sv``, starts with every input but ``rst_n`` unknown. The
+reals ``vin`` and ``vref`` cannot be X, so they hold NaN, and ``trim`` stays X throughout. Unknown
+bits are counted one by one with ``=== 1'bx`` and ``=== 1'bz``; the count first passes a self-test on
+known, x and z bits and on the outputs before reset (all ten pin bits unknown), and at each step the
+per-signal count must equal the count over one concatenation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Inputs
+     - Outputs counted
+     - Unknown bits
+   * - 1
+     - ``rst_n`` falls; ``clk`` and ``mode`` unknown
+     - code, valid, half, mux_a, mux_b (asynchronous reset)
+     - 0
+   * - 2
+     - clock at 200 MHz for four falling edges, ``mode`` unknown
+     - also sample_a and vref_on, which do not depend on the mode in reset
+     - 0
+   * - 3
+     - ``mode`` 0 for four falling edges
+     - every output, pa_n, pb_n, sample_b and ref_b included
+     - 0
+   * - 4
+     - ``mode`` 1 for four falling edges
+     - every output
+     - 0
+
+The planted fault ``tests/faults/precise_bit_slip.patch`` ends the capture window of the decision
+register at step 6 in both modes, so precise codes lose their seventh decision and slip one place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - failures
+     - checks
+     - unknown_outputs
+     - Time
+   * - ``python3 benches/logic.py``
+     - 0
+     - 81350
+     - 0
+     - 1.1 s and 0.1 s, compile included
+   * - ``signoff sim signoff/lavra.toml logic --out build/logictest``
+     - 0 (row met)
+     - 81350
+     - 0 (row met)
+     - 2.0 s wall
+   * - ``python3 benches/logic.py`` in a copy with ``precise_bit_slip.patch``
+     - 324
+     - 81350
+     - 0
+     - 1.2 s
+
+``signoff run --only faults`` on a configuration holding only the ``logic`` bench and this fault
+(outside CI, 2026-12-24) reported ``caught by spec:logic_bench: 324 (at most 0) at tt`` in 5 s. On the
+project's configuration the same check first runs every spec bench on a clean copy, which takes as
+long as a whole sign-off. Twelve other broken copies of the RTL (run by hand, not kept) gave 27 to
+3080 failures each; the one with the muxes left out of reset also gave 9 unknown bits in the reset
+test.
+
+We met two failures while building the benches, neither in the product logic:
+
+- The first run filled its sample log and stopped: Icarus 13 does not wake a ``wait`` on a queue's
+  ``size()``, so the scenario never saw its input plan drain. It now polls the plan on each falling
+  edge.
+- Two reset-state checks failed after a mode change made while reset was held. The bench looked three
+  falling edges after the change, but B closes a gate one edge after its other gate opens, so the new
+  sampling state is complete on the fourth, as the pin table says. The check now waits four edges.
+
 Layout
 ------
 
@@ -721,3 +828,69 @@ comparator_delay holds everywhere against the specification's 1.2 ns, but its wo
 slow_hot (0.970 ns), not slow_cold (0.939 ns), so the locked corners do not contain the worst delay.
 No block stopped working at a crossing. Every comparator decision flipped, and every trim search
 ended at code 0 after five codes, because the offset without mismatch is under one step.
+
+Logic flow
+----------
+
+``benches/flow.py`` (``make flow``, and the signoff bench ``flow``) runs the stock OpenROAD flow on
+lavra_ctrl for ihp-sg13g2 with ``flow/config.mk`` and ``flow/lavra_ctrl.sdc``, in ``build/flow/orfs``
+or the bench's own run folder. Yosys reads the RTL with ``read_slang``, and the flow repairs timing
+at the slow (``sg13g2_stdcell_slow_1p08V_125C``) and fast (``sg13g2_stdcell_fast_1p32V_m40C``)
+Liberty corners, which are the kit's nearest to slow_cold and fast_hot. The script then runs the kit's
+minimal KLayout deck on the final GDS, and times the routed layout in openroad with one Liberty
+loaded at a time, the same SDC with its 5% derates and the flow's one RCX extraction. The 250 MHz
+figure comes from the same layout with the SDC's period set to 4 ns.
+
+The figures below are from ``signoff sim signoff/lavra.toml flow --out build/flowtest``, 2026-12-24.
+``make flow`` gave the same figures the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack at 200 MHz, ns
+     - Hold slack, ns
+     - Setup slack at 250 MHz, ns
+     - Worst setup path
+   * - slow
+     - 0.546
+     - 0.137
+     - 0.046
+     - ``half_b.plate_n[4]`` to ``pb_n[4]``
+   * - fast
+     - 1.027
+     - 0.120
+     - 0.527
+     - ``decision`` to ``half_a.plate_n[2]``
+
+- violations = 0: none from detailed routing, none from the antenna check, none from the 62 rules of
+  the KLayout deck, and no slew, capacitance or fanout violation at either corner.
+- The standard cells take 8402.5 um2 in 573 instances. Fill cells (2155) are left out of both
+  figures, and the kit has no tap cells.
+- The flow and the STA took 104 to 118 s on 2 cores (two runs, the second beside other jobs), and the
+  whole bench 1 minute 45 s to 2 minutes.
+- The worst hold paths are the synchronisers' (``mode`` into ``mode_sync[0]`` at slow,
+  ``mode_sync[0]`` to ``mode_sync[1]`` at fast). The flow found no hold violation to repair.
+
+The port delays count from the clock at the port, where the comparator and the drivers see it, so
+the tree's latency (about 0.5 ns at slow) is charged to the driver outputs. The kit has no
+falling-edge register, so every register is an ``sg13g2_dfrbpq_1`` behind its own clock inverter
+(80 after the flow). Synthesis keeps 73 of the RTL's 74 registers. ``half_b.bits[6]`` is removed,
+because half B's code is only taken in fast mode, where it uses ``bits[5:0]``. The flow found no
+fault in the RTL.
+
+Failures met while setting the flow up (stock flow runs with earlier versions of ``flow/config.mk``
+and the SDC, 2026-12-24):
+
+- OpenSTA stopped on ``set_timing_derate -early 0.95 -late 1.05`` (STA-0110, only one of them in one
+  command). The SDC now sets the two derates in two commands.
+- With ``CTS_BUF_DISTANCE`` at 100 um the root buffer drove all 16 leaf buffers, against the Liberty's
+  fanout limit of 8. At 50 um the tree has a level between them (21 buffers, depth 3).
+- With ``SETUP_SLACK_MARGIN`` at 0.05 ns the 250 MHz slack was 0.004 ns at slow (7936 um2, 540
+  cells). A margin of 0.6 ns, which covers the 0.5 ns that 250 MHz takes from the decision and
+  driver paths, raised it to 0.046 ns for 6% more area. The driver outputs now limit it, through the
+  tree's latency and the registers' clock-to-output delay.
+- The KLayout deck with its density rules (the flow's ``make drc``) reported 15 errors, each a
+  global density or fill rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) over the
+  whole block, which only the chip's fill can meet. The bench runs the deck with its own switch
+  ``densityRules=false``.

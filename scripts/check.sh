@@ -20,7 +20,8 @@ stage() {
 
 stage build make all || { echo "build failed"; exit 1; }
 stage unit make unit
-stage rtl-test make rtl-test
+stage logic make logic
+stage model-verilator make model-verilator
 
 # SIGN-OFF OF EVERY CONFIGURATION
 # The arrays' configuration is short and goes first, so its DRC and LVS report
@@ -40,6 +41,8 @@ for config in "${configs[@]}"; do
     fi
     stage "signoff:$(basename "$config" .toml)" signoff run "$config"
 done
+
+stage datasheet-plots python3 scripts/datasheet.py build/signoff/lavra build/datasheet
 
 echo "=== signoff/pending (rows not met and parts not built)"
 cat signoff/pending

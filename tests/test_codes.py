@@ -3,6 +3,8 @@ import sys
 import tempfile
 import unittest
 
+import pytest
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import codes  # noqa: E402
 
@@ -156,3 +158,40 @@ class AnalogError(unittest.TestCase):
                      "cmp_delta_0_7 = 1e-3\ncmp_delta_1_7 = failed\n", ""):
             with self.assertRaises(codes.BadInput):
                 codes.analog_errors("fast", inputs, got, text, 1.2)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_read_residues(tmp_path):
+    path = tmp_path / "residues.txt"
+    path.write_text("110.000 0 0.006424052\n150.000 1 -0.003459879\n")
+    assert codes.read_residues(path) == [0.006424052, -0.003459879]
+
+
+@pytest.mark.parametrize("line", ["110.000 0", "110.000 2 0.1", "110.000 0 nan", "110.000 0 x", "1 0 0.1 4"])
+def test_read_residues_garbled(tmp_path, line):
+    path = tmp_path / "residues.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(codes.BadInput):
+        codes.read_residues(path)
+
+
+def test_model_differences_both_orders():
+    inputs = [("fast", 0, 0.2), ("fast", 1, 0.8)]
+    transistor = [(0, 25, 0, "fast"), (1, 102, 1, "fast")]
+    modelled = [(0, 26, 0, "fast"), (1, 102, 1, "fast")]
+    differences, analog = codes.model_differences(inputs, transistor, modelled, [0.2, -0.4], [0.5, -0.3])
+    assert differences == [1, 0]
+    assert analog == pytest.approx([0.3, 0.1])
+    differences, analog = codes.model_differences(inputs, modelled, transistor, [-0.4, 0.2], [-0.3, 0.5])
+    assert differences == [1, 0]
+    assert analog == pytest.approx([0.1, 0.3])
+
+
+def test_model_differences_missing_code_is_full_scale():
+    inputs = [("precise", 0, 0.2), ("precise", 0, 0.8)]
+    transistor = [(0, 51, 0, "precise"), (1, 204, 0, "precise")]
+    differences, _ = codes.model_differences(inputs, transistor, transistor[:1], [], [])
+    assert max(differences) == 256
+    differences, _ = codes.model_differences(inputs, transistor, transistor + [(2, 3, 0, "precise")], [], [])
+    assert max(differences) == 256
