@@ -128,3 +128,15 @@ that joined comp_in at that moment would keep it.
 Mode changes are synchronised and applied at half A's f_15. At that edge nothing samples, both arrays
 go to the new mode's sampling state, and the first sample in the new mode follows a full tracking period.
 No valid code comes from a frame that straddles the change.
+
+Real-number model
+-----------------
+
+``model/lavra_model.sv`` is the converter for the chip's simulations. It has the IP's pins, with vin
+and vref as reals, and holds lavra_ctrl itself, so only the analog core is modelled. On each plate the
+model keeps the charge held at the sampling instant, from the groups' capacitances, the non-switched
+part, the gain compensation and the input gate's injection, moves it with the bottom plates and
+lets it leak through the off input gate. The comparator adds its offset, trim step and a seeded
+input-referred noise, and a decision whose delay at its overdrive runs past the capturing edge's setup
+leaves the output latch as it was. Every parameter comes from block simulations at the corner and
+mismatch sample (``benches/model.py``), which are described in the design notes.

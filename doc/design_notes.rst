@@ -297,6 +297,86 @@ part of A's injection.
   up to 0.4 precise LSB of B's last fast sample can remain there. ``modes_typical`` runs at tt only and
   does not see this.
 
+Real-number model
+-----------------
+
+``model/lavra_model.sv`` holds lavra_ctrl and a real-number core whose parameters come from block
+simulations at the corner and mismatch sample (``benches/model.py``, the signoff bench ``model``):
+
+- each group's capacitance, from the charge that a held plate takes when the group's bottom rises, on
+  the extracted arrays, and the compensation capacitor's the same way;
+- the plate's capacitance, from a small group step read on the plate, and the sampled charge at 0.05,
+  0.5 and 0.95 of vdda, from three runs of lavra_core with its logic pins driven by sources: both
+  plates sample, move groups that bring them near vref, and are read through their own mux at the
+  time of the last fast decision. The charge that the capacitances do not explain is the injection,
+  fitted as a quadratic in vin;
+- array B's charge error as the reference side, from one precise run at 0.5 of vdda;
+- the off input gate's leakage from a DC sweep;
+- the comparator's offset at trim 0 and its trim step on the side the offset needs, by the trim
+  search's bisection, the best code that follows, checked by one decision either side of the
+  predicted threshold, the delay at 1 and 10 mV about the offset on the trim search's netlist, so the
+  comparator keeps its mismatch draw, and the noise bench's .noise estimate.
+
+The model then finds every code transition by bisection on vin with the noise off, to 1e-4 LSB, at
+the best trim code, and the linearity rows come from those transitions against full scale. A model
+run took 75 s of one core alone at tt with its ngspice runs one after another, and 92 to 143 s of wall
+time inside a whole ``make check``, somewhat over the minute we aimed at. With up to three side by
+side it took 48 s of wall time and 107 s of CPU at tt, beside a running check. The planted model
+fault reruns all 24 of them and took 23 minutes of that check when the runs went one after another,
+so up to three ngspice runs of one characterisation now go side by side. The logic bench takes 2 s
+and the flow about 2 minutes on 2 cores.
+
+The fast and precise benches' post scripts make the same block simulations on their own run's netlist
+and corner header, convert the bench's known inputs with the model at trim 0 and compare. With the
+first form of the characterisation the model read 0.2 to 0.3 LSB lower than the transistors at tt and
+its transfer leaned the wrong way at slow_cold (up to 1.2 LSB apart). These were the faults, each
+found by comparing the model's analog error at the last decision with the fast bench's:
+
+- The plate's capacitance was first taken from the comparator's input difference. The comparator's
+  last decision moves comp_ref by about 1.4 mV, which read as 2% less capacitance (1401 against
+  1430 fF at tt). It is now read on the plate itself.
+- The sampled charge was first read on the plate far from vref, where the plate's capacitance is
+  about 1% larger than near vref (a 0.27 V step below vref read as 1442 fF, one above as 1427 fF, at
+  tt). The runs now move groups that bring the plate within 70 mV of vref before the read.
+- At slow_cold the compensation's hold switch still moves charge onto the plate 20 ns after the
+  sampling instant, and a leakage fitted to the drift came out at -108 nS. The charge is now read at
+  the time of the last fast decision, and the leakage comes from the input gate alone.
+- Plate B was first read one cycle after its mux closed, before comp_in had settled at slow_cold
+  (11 mV off). It now samples four cycles after A and is read as late as A, three cycles after its mux
+  closed.
+- The delay was first measured on the comparator bench's two copies. Each copy draws its own
+  mismatch, so the offset from the trim search did not apply, and one polarity never flipped on 5 of
+  8 samples. The delay deck is now the trim search's deck, which draws the same mismatch.
+
+With these, the model's codes are within one code of the transistors' at every corner (rows
+model_agrees_fast and model_agrees_precise), and its analog error at the last decision is within
+0.21, 0.31 and 0.30 fast LSB of the transistors' at tt, slow_cold and fast_hot, and within 0.43,
+0.67 and 0.46 precise LSB (``make check``, 2026-12-24, the post logs of the fast and precise runs). The
+model does not hold the comparator's decision-dependent kick on comp_ref, nor the slow charge of the
+compensation as a function of time, and its precise mode takes plate A's sampled charge from the fast
+runs, which is the larger part of the precise difference.
+
+Linearity
+~~~~~~~~~
+
+Of the model's rows, fast_dnl (worst 0.26 LSB) and precise_dnl (0.34 LSB) are met at every corner and
+sample, and fast_inl is met at tt (0.19 to 0.34 LSB) but not at slow_cold (0.52 to 0.87 LSB) or
+fast_hot (0.53 to 0.67 LSB) (``make check``, 2026-12-24, 8 samples a corner). It is the same error as
+fast_analog_error. Without mismatch (characterisation runs at each corner while designing, not kept)
+the sampled charge exceeds the 128 units of an ideal transfer by -0.67%, -0.23% and +0.30% on plate A
+at slow_cold, tt and fast_hot (-0.51%, +0.04% and +0.69% on plate B), which is 0.43 LSB at the ends,
+and the injection's curvature adds 0.17 to 0.24 LSB at both ends. The plate's non-switched
+capacitance and the linear part of the injection together are 52, 55 and 58 fF at the three corners,
+while a unit is 11.1, 10.2 and 9.3 fF, so the compensation, which is MIM like the units, can be right
+at one corner only.
+
+One more attempt was made on the model row, besides the three on the transistors' analog error in
+Accuracy: half-size dummy switches on each plate, turned on by the opposite phase as the input gate
+turns off, to take back the injection. Run through the same characterisation at the three corners,
+they widened the gain spread on plate A from 0.97% to 1.10% and the curvature to 0.23 to 0.32 LSB,
+and were not kept. What would meet the row is less non-switched capacitance against the unit, a
+larger unit or a smaller input gate, each a change of the arrays' plan.
+
 Logic
 -----
 

@@ -371,7 +371,7 @@ def main(argv):
             draw_codes(mode, *codes[mode], out / f"codes_{mode}.png", note)
             draw_spectrum(mode, sines[mode], sndrs[mode], params, noise_uv, out / f"spectrum_{mode}.png", note)
         text = "".join(f"{name} = {value}\n" for name, value in figures.items())
-        (out / "figures.txt").write_text(text)
+        (out / "figures.txt").write_text(f"# {note}\n" + text)
     except (OSError, BadInput, DatasheetError, model.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -26,16 +26,19 @@ other than the comparator trim.
 
 The design is described in [doc/architecture.rst](doc/architecture.rst), its review in
 [doc/design_review.rst](doc/design_review.rst) and the failures met while building it in
-[doc/design_notes.rst](doc/design_notes.rst).
+[doc/design_notes.rst](doc/design_notes.rst). [doc/datasheet.rst](doc/datasheet.rst) gives its
+figures at every corner, its linearity from the real-number model `model/lavra_model.sv`, and the
+model's codes beside the transistors'.
 
 ## Results
 
 The arrays and their drivers are drawn and extracted; the comparator, the switches, the gain
 compensation and the kit cells around them are schematic with estimated wire loads. Every whole-circuit
 figure below is from transistors with the extracted arrays (marked *ext.*); comparator figures are from
-the schematic (*sch.*). Unless a line says otherwise the figures come from one run of `make check` on
-2026-12-24 (both configurations, 14.5 minutes on 8 cores; `lavra_cdac` SIGNOFF PASS, `lavra` SIGNOFF
-OPEN), read from `build/signoff/*/spec/table.md` and the benches' logs. The analog error is the
+the schematic (*sch.*), and the linearity rows from the real-number model (*model*), the worst of 8
+mismatch samples at each corner. Unless a line says otherwise the figures come from one run of
+`make check` on 2026-12-24 (both configurations, 44 minutes on 8 cores; `lavra_cdac` SIGNOFF PASS,
+`lavra` SIGNOFF OPEN), read from `build/signoff/*/spec/table.md` and the benches' logs. The analog error is the
 comparator input before the last decision against its ideal value, in LSB of the mode, so it shows the
 margin that a code error of 1 hides. Rows not yet met and parts not yet built are in `signoff/pending`.
 
@@ -55,8 +58,15 @@ margin that a code error of 1 hides. Rows not yet met and parts not yet built ar
 | comparator_noise (own row, .noise estimate, sch.) | at most 200 uV | 592, **unmet** | 780, **unmet** | 569, **unmet** |
 | array_fast_dnl: each array's switched weights, 8 mismatch samples (ext.) | at most 0.5 LSB | 0.17 worst | not run (tt row) | not run (tt row) |
 | lavra_cdac DRC, LVS, own rules (LU.b, wide-line space, port labels) | zero, match | 0, match, 0 | | |
-| fast_dnl, fast_inl, precise_dnl, model_agrees_* (model) | see the limits | not built | not built | not built |
-| logic_bench, logic_reset, flow_* (logic) | see the limits | not built | not built | not built |
+| fast_dnl: model, capacitor and comparator mismatch | at most 0.5 LSB | 0.26 | 0.19 | 0.22 |
+| fast_inl: against full scale, same runs | at most 0.5 LSB | 0.34 | 0.87, **unmet** | 0.67, **unmet** |
+| precise_dnl: same runs | at most 1 LSB | 0.34 | 0.22 | 0.27 |
+| model_agrees_fast: model codes against the fast run's (analog error apart) | at most 1 LSB | 0 (0.21) | 1 (0.31) | 1 (0.30) |
+| model_agrees_precise: model codes against the precise run's (analog error apart) | at most 1 LSB | 1 (0.43) | 1 (0.67) | 1 (0.46) |
+| logic_bench: failed checks of 81350, around the model | 0 | 0 | | |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | |
+| flow_violations, flow_setup_slack, flow_hold_slack: stock flow, slow and fast Liberty, 5% derate | 0, at least 0 ns | 0, 0.546 ns, 0.120 ns | | |
+| flow_setup_slack_250 (own stretch row) | at least 0 ns | 0.046 ns | | |
 | Systematic offset at trim 0, fast bench (bracket width) | none | -0.73 mV (2.89) | 0.93 mV (-6.15) | -0.26 mV (0.05) |
 | Largest comparator input before the last precise decision | none | 5.0 mV | 3.9 mV | 5.1 mV |
 | Plate extremes, fast bench | none | -0.014 to 1.214 V | -0.010 to 1.085 V | -0.018 to 1.335 V |
@@ -93,10 +103,11 @@ The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arra
 ## Use
 
 The tools are those of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13, KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with pytest, GNU
-make, and the sign-off command `signoff`, which the project needs and does not contain. Only a last
-line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then the rows and parts not yet met are
-listed, with their figures and reasons, in `signoff/pending`.
+Verilog 13, Verilator 5, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout,
+KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with pytest, NumPy and
+matplotlib, GNU make, and the sign-off command `signoff`, which the project needs and does not
+contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then the rows and
+parts not yet met are listed, with their figures and reasons, in `signoff/pending`.
 
 Draw the arrays (`build/layout/lavra_cdac.gds`) and render the layout picture
 (`doc/lavra_cdac_layout.png`, made by `scripts/layout/png.py`):
@@ -105,7 +116,7 @@ Draw the arrays (`build/layout/lavra_cdac.gds`) and render the layout picture
     make layout-png
 
 Convert the known inputs of `tests/cases/` in both modes at the typical corner and print the codes with
-the analog error of each:
+the analog error of each, beside the real-number model's:
 
     make convert
 
@@ -118,14 +129,22 @@ the pending list, with the wall time of each stage):
 three corners, and `make crossings` runs the gate, comparator, trim and noise benches at the crossings
 of the supply, temperature and process ranges (results in the design notes).
 
+The real-number model and its drivers build with `make all` into `build/model/` (their use is in
+`model/README.md`), and `make model-verilator` checks that a Verilator build finds the same code
+transitions as Icarus. `make logic` runs the logic bench and the reset test, `make flow` the stock
+OpenROAD flow on `lavra_ctrl`, and `make datasheet` redraws the datasheet's plots from the last
+`make check` run.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | lavra_tgate, lavra_cdac, lavra_comparator (leaf blocks) and lavra_core (the analog top) |
 | rtl/ | lavra_sar and lavra_ctrl |
+| model/ | the real-number model of the IP and its drivers (transitions, known inputs, sine) |
+| flow/ | the stock OpenROAD flow's configuration, SDC and timing script for lavra_ctrl |
 | benches/ | ngspice decks, the co-simulation wrapper and bridges, the stimulus generator and post scripts |
-| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration |
+| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration, the datasheet's plots |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | the project's tests, known inputs (cases/) and planted faults (faults/) |
-| doc/ | architecture, design review, design notes and the layout picture |
+| tests/ | the project's tests, the logic bench and reset test (rtl/), known inputs (cases/) and planted faults (faults/) |
+| doc/ | architecture, design review, design notes, the datasheet with its plots, and the layout picture |
