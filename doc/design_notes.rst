@@ -219,6 +219,14 @@ Whole-circuit benches
   The spec stage of ``signoff/lavra.toml`` took 686 s, its planted fault 135 s, and all of
   ``signoff/lavra_cdac.toml`` 25 s.
 
+- With the model, logic and flow benches, ``.ci/run`` on a clean clone took 33 minutes on 8 cores
+  (2026-12-24, file times of the run folders). A fast run took 295 to 305 s for its deck and 368 to
+  386 s with its post script, which characterises the blocks again and runs the model, a precise run
+  407 to 432 s and 473 to 510 s, and the modes run 336 s, each against a time-out of 30 minutes. A
+  model run took 78 to 119 s for its characterisation and the flow 155 s. The spec stage of
+  ``signoff/lavra.toml`` took 1290 s and its three planted faults 636 s side by side, most of it the
+  model fault's 24 characterisations.
+
 Accuracy
 --------
 
@@ -355,6 +363,12 @@ model_agrees_fast and model_agrees_precise), and its analog error at the last de
 model does not hold the comparator's decision-dependent kick on comp_ref, nor the slow charge of the
 compensation as a function of time, and its precise mode takes plate A's sampled charge from the fast
 runs, which is the larger part of the precise difference.
+
+The planted circuit fault ``tests/faults/msb_unit_misplaced.patch`` types one place of the arrays'
+placement list as group 7 instead of group 11, in the layout script and the schematic alike, so LVS
+still matches (``signoff run signoff/lavra_cdac.toml --only lvs`` on a patched copy) and the extracted
+arrays carry it into every bench. Half of the most significant pair is two units short, and fast_dnl
+reads 1.97 to 2.04 LSB on all 24 model runs (``.ci/run`` on a clean clone, 2026-12-24).
 
 Linearity
 ~~~~~~~~~
