@@ -198,10 +198,11 @@ def read_residues(path):
 
 def model_differences(inputs, codes, model_codes, analog, model_analog):
     """Code difference of each input between the model and the transistors, a missing code on
-    either side counting as full scale, and the difference of their analog errors where both exist."""
+    either side or a model code from the wrong half or mode counting as full scale, and the
+    difference of their analog errors where both exist."""
     differences, analog_differences = [], []
-    for index, (mode, _, _) in enumerate(inputs):
-        if index >= len(codes) or index >= len(model_codes):
+    for index, (mode, half, _) in enumerate(inputs):
+        if index >= len(codes) or index >= len(model_codes) or model_codes[index][2:] != (half, mode):
             differences.append(2 ** BITS[mode])
             continue
         differences.append(abs(codes[index][1] - model_codes[index][1]))

@@ -20,7 +20,6 @@ FAST_PERIOD = 5e-9
 PRECISE_PERIOD = 10e-9
 BEFORE_DECISION = 0.1e-9                  # reads this long before a rising edge, as the benches do
 PIN_DELAY = 0.2e-9                        # logic pins move this long after a falling edge
-COMP_SIDE = 3.9e-6                        # each half of the gain compensation, lavra_core_comp
 PARALLEL_RUNS = 3                         # ngspice runs of one characterisation side by side
 DELAY_LEVELS = (1e-3, 10e-3)              # V of overdrive about the offset, for the delay fit
 
@@ -41,7 +40,7 @@ PRECISE_READ = 9       # rising edge before which the precise run is read, as la
 # decision and the held charge is read at the time of the last fast decision, since at slow_cold
 # the compensation's hold switch still moves charge onto the plate tens of ns after the sampling
 # instant. Plate B samples four cycles later and is read as late, through its own mux, which
-# closes once A's has opened and three cycles before the read, so comp_in has settled.
+# closes once A's has opened and two and a half cycles before the read, so comp_in has settled.
 SAMPLE_EDGE = 5        # input gate A opens
 MUX_A_EDGE = 6         # mux A closes
 MOVE_EDGE = 7          # array A moves its groups
@@ -120,6 +119,15 @@ class Setup:
 
 # GROUP CAPACITANCES
 
+def compensation_size():
+    """w and l of one half of the gain compensation, as lavra_core draws it."""
+    text = (ROOT / "circuits/lavra_core.sp").read_text()
+    found = re.findall(r"(?m)^xcomp\s+near\s+far\s+cap_cmim\s+(w=\S+\s+l=\S+)", text)
+    if len(found) != 1:
+        raise MeasurementError(f"circuits/lavra_core.sp has {len(found)} compensation capacitors, expected one")
+    return found[0]
+
+
 def array_deck(setup):
     """Both extracted arrays with their plates held at vdd/2; each group's bottom rises in turn,
     and the charge that its plate source takes is the group's capacitance times vdda."""
@@ -137,7 +145,7 @@ def array_deck(setup):
     lines += ["* one half of the gain compensation, on a held plate",
               "vcomp_top comp_top 0 {vdd/2}",
               f"vcomp_step comp_step 0 pwl(0 0 {comp_start}n 0 {comp_start}.05n {{vdd}})",
-              f"xcomp comp_top comp_step cap_cmim w={COMP_SIDE * 1e6:g}u l={COMP_SIDE * 1e6:g}u",
+              f"xcomp comp_top comp_step cap_cmim {compensation_size()}",
               f".tran 10p {comp_start + 3}n"]
     for group in range(GROUPS):
         start = 1 + 3 * group
@@ -444,15 +452,27 @@ def delay_deck(setup, offset, polarity):
     return text[:start] + "\n".join(control) + text[end:]
 
 
+def worse_delays(up, down):
+    """Worse polarity at each overdrive level, in ns, from the delays in s of both polarities."""
+    if len(up) != len(down) or not up:
+        raise MeasurementError("the delays of the two polarities do not pair up")
+    worst = []
+    for rising, falling in zip(up, down):
+        if not (rising > 0 and falling > 0):
+            raise MeasurementError(f"a delay of {rising:g} s or {falling:g} s is no delay")
+        worst.append(max(rising, falling) * 1e9)
+    return worst
+
+
 def delays(setup, offset):
     """Worse-polarity delay (ns) at each overdrive level about the offset at trim 0."""
-    worst = [0.0] * len(DELAY_LEVELS)
+    names = [f"delay_{index}" for index in range(len(DELAY_LEVELS))]
+    measured = {}
     for polarity, name in ((1, "up"), (-1, "down")):
         output = run_deck(delay_deck(setup, offset, polarity), f"delay_{name}", setup.folder)
-        values = read_values(output, [f"delay_{index}" for index in range(len(DELAY_LEVELS))])
-        for index in range(len(DELAY_LEVELS)):
-            worst[index] = max(worst[index], values[f"delay_{index}"] * 1e9)
-    return worst
+        values = read_values(output, names)
+        measured[polarity] = [values[name] for name in names]
+    return worse_delays(measured[1], measured[-1])
 
 
 def noise(setup):
@@ -483,7 +503,7 @@ def characterise(setup, log=sys.stderr):
     leakage = gate_leakage(read_values(output, ["leak_low", "leak_high"]), setup.vdd)
 
     # The core runs and the comparator's chain share nothing, so up to three of them run side by
-    # side, one ngspice thread each.
+    # side, each on one thread (signoff's start-up file sets num_threads).
     reads = [f"{prefix}{name}" for name in READS for prefix in ("", "top_a_", "top_b_")]
 
     def fast_run(run):
@@ -494,16 +514,16 @@ def characterise(setup, log=sys.stderr):
         return read_values(run_deck(precise_deck(setup), "core_precise", setup.folder), ["p0"])["p0"]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        cmp_job = pool.submit(comparator, setup)
+        comparator_job = pool.submit(comparator, setup)
         fast_jobs = [pool.submit(fast_run, run) for run in FAST_RUNS]
         precise_job = pool.submit(precise_run)
         runs = [job.result() for job in fast_jobs]
         held = precise_job.result()
-        cmp_params = cmp_job.result()
+        comparator_params = comparator_job.result()
 
     params = fit_plates(runs, groups, c_comp, leakage, setup.vdd)
     params["q_reference_b"] = fit_reference(params, held, setup.vdd)
-    params.update(cmp_params)
+    params.update(comparator_params)
     params["capture_setup_ns"] = capture_setup_ns(setup.vdd)
     params["vdda"] = setup.vdd
     params["vref"] = setup.vdd / 2

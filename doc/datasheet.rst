@@ -47,7 +47,8 @@ Pins
    * - trim[4:0]
      - in
      - Comparator trim. trim[3:0] is the magnitude (0 adds nothing), trim[4] low moves the threshold
-       down and high moves it up, 0.84 to 1.14 mV a step from slow_cold to fast_hot
+       down and high moves it up, 0.76 to 1.15 mV a step from slow_cold to fast_hot over 8 mismatch
+       samples (model characterisation)
    * - code[7:0]
      - out
      - Fast mode uses code[6:0] with code[7] low
@@ -187,13 +188,13 @@ against its ideal value, in LSB of the mode, and shows the margin that a code er
    * - Comparator offset at the best trim code, 24 samples (sch.)
      - at most 1.5 mV
      - 0.42
-     - not run
-     - not run
+     - 0.39 (1)
+     - 0.56 (1)
    * - Untrimmed offset sigma, 24 samples (sch.)
      - reported
      - 4.0 mV
-     - not run
-     - not run
+     - 4.7 mV (1)
+     - 5.1 mV (1)
    * - Comparator input noise, .noise estimate (sch.)
      - at most 200 uV
      - 592, unmet
@@ -205,7 +206,9 @@ against its ideal value, in LSB of the mode, and shows the margin that a code er
      - not run
      - not run
 
-"not run" marks a row that the specification holds at the typical corner alone. The model's codes
+"not run" marks a row that the specification holds at the typical corner alone. (1) signoff draws
+mismatch samples at the typical corner only, so these come from ``signoff sim signoff/lavra.toml trim
+--corner C --samples 24``, run once outside CI on 2026-12-23. The model's codes
 agree with the transistors' within one code at every corner, and its analog error at the last
 decision is within 0.21, 0.31 and 0.30 fast LSB of theirs at tt, slow_cold and fast_hot, and within
 0.43, 0.67 and 0.46 precise LSB (post logs of the fast and precise runs). The rows not met are listed
@@ -235,14 +238,16 @@ worst INL, each at its worst sample.
 
 Both ends of the fast transfer bend the same way at every corner, which is the injection's
 curvature (0.17 to 0.24 LSB at the ends), while the slope between them turns with the corner. The
-precise INL, in its own smaller LSB, is two to three times the fast one and is reported only.
+precise INL, in its own smaller LSB, is 1.7 to 2.6 times the fast one and is reported only.
 
 Codes against the transistors
 -----------------------------
 
 The fast and precise benches convert their known inputs on the whole circuit, and their post
 scripts convert the same inputs with the model, characterised on the run's own netlist and corner at
-trim 0 as the benches run. The plots give the code error of both at every corner.
+trim 0 as the benches run. The plots give the code error of both at every corner. The model's own
+code error reaches 2 once, at 0.0059 of vdda in precise mode at slow_cold (code 3, where the
+transistors give 2), and stays within one code of the transistors' there too.
 
 .. image:: datasheet/codes_fast.png
 

@@ -327,9 +327,10 @@ simulations at the corner and mismatch sample (``benches/model.py``, the signoff
 
 The model then finds every code transition by bisection on vin with the noise off, to 1e-4 LSB, at
 the best trim code, and the linearity rows come from those transitions against full scale. A model
-run took 75 s of one core alone at tt with its ngspice runs one after another, and 92 to 143 s of wall
+run took 75 s of one core alone at tt with its ngspice runs one after another, and 91 to 143 s of wall
 time inside a whole ``make check``, somewhat over the minute we aimed at. With up to three side by
-side it took 48 s of wall time and 107 s of CPU at tt, beside a running check. The planted model
+side it took 48 s of wall time and 107 s of CPU at tt, beside a running check (both runs on copies
+while designing, not kept). The planted model
 fault reruns all 24 of them and took 23 minutes of that check when the runs went one after another,
 so up to three ngspice runs of one characterisation now go side by side. The logic bench takes 2 s
 and the flow about 2 minutes on 2 cores.
@@ -338,20 +339,22 @@ The fast and precise benches' post scripts make the same block simulations on th
 and corner header, convert the bench's known inputs with the model at trim 0 and compare. With the
 first form of the characterisation the model read 0.2 to 0.3 LSB lower than the transistors at tt and
 its transfer leaned the wrong way at slow_cold (up to 1.2 LSB apart). These were the faults, each
-found by comparing the model's analog error at the last decision with the fast bench's:
+found by comparing the model's analog error at the last decision with the fast bench's (runs of the
+characterisation on copies of the project at the three corners, while designing, not kept):
 
 - The plate's capacitance was first taken from the comparator's input difference. The comparator's
   last decision moves comp_ref by about 1.4 mV, which read as 2% less capacitance (1401 against
   1430 fF at tt). It is now read on the plate itself.
 - The sampled charge was first read on the plate far from vref, where the plate's capacitance is
   about 1% larger than near vref (a 0.27 V step below vref read as 1442 fF, one above as 1427 fF, at
-  tt). The runs now move groups that bring the plate within 70 mV of vref before the read.
+  tt). The runs now move groups that bring the plate within 75 mV of vref before the read.
 - At slow_cold the compensation's hold switch still moves charge onto the plate 20 ns after the
   sampling instant, and a leakage fitted to the drift came out at -108 nS. The charge is now read at
   the time of the last fast decision, and the leakage comes from the input gate alone.
 - Plate B was first read one cycle after its mux closed, before comp_in had settled at slow_cold
-  (11 mV off). It now samples four cycles after A and is read as late as A, three cycles after its mux
-  closed.
+  (11 mV off). It now samples four cycles after A and is read as late as A, two and a half cycles
+  after its mux closed. B's plate capacitance is not measured: its non-switched part is taken equal
+  to A's, so ``c_nonswitched_b`` always equals ``c_nonswitched_a``.
 - The delay was first measured on the comparator bench's two copies. Each copy draws its own
   mismatch, so the offset from the trim search did not apply, and one polarity never flipped on 5 of
   8 samples. The delay deck is now the trim search's deck, which draws the same mismatch.
@@ -368,7 +371,8 @@ The planted circuit fault ``tests/faults/msb_unit_misplaced.patch`` types one pl
 placement list as group 7 instead of group 11, in the layout script and the schematic alike, so LVS
 still matches (``signoff run signoff/lavra_cdac.toml --only lvs`` on a patched copy) and the extracted
 arrays carry it into every bench. Half of the most significant pair is two units short, and fast_dnl
-reads 1.97 to 2.04 LSB on all 24 model runs (``.ci/run`` on a clean clone, 2026-12-24).
+reads 1.97 to 2.04 LSB on all 24 model runs (``.ci/run`` on a clean clone, 2026-12-24). The LVS
+run on the patched copy was made while designing.
 
 Linearity
 ~~~~~~~~~
@@ -376,17 +380,19 @@ Linearity
 Of the model's rows, fast_dnl (worst 0.26 LSB) and precise_dnl (0.34 LSB) are met at every corner and
 sample, and fast_inl is met at tt (0.19 to 0.34 LSB) but not at slow_cold (0.52 to 0.87 LSB) or
 fast_hot (0.53 to 0.67 LSB) (``make check``, 2026-12-24, 8 samples a corner). It is the same error as
-fast_analog_error. Without mismatch (characterisation runs at each corner while designing, not kept)
-the sampled charge exceeds the 128 units of an ideal transfer by -0.67%, -0.23% and +0.30% on plate A
+fast_analog_error. Without mismatch (the characterisations that the fast bench's post script made in
+the same run, ``spec/fast/CORNER/model/model.params``) the sampled charge exceeds the 128 units of an
+ideal transfer by -0.67%, -0.23% and +0.30% on plate A
 at slow_cold, tt and fast_hot (-0.51%, +0.04% and +0.69% on plate B), which is 0.43 LSB at the ends,
 and the injection's curvature adds 0.17 to 0.24 LSB at both ends. The plate's non-switched
-capacitance and the linear part of the injection together are 52, 55 and 58 fF at the three corners,
-while a unit is 11.1, 10.2 and 9.3 fF, so the compensation, which is MIM like the units, can be right
-at one corner only.
+capacitance and the linear part of the injection together are 47.8, 49.4 and 50.9 fF on plate A at
+the three corners (50.2, 52.9 and 55.5 fF on B), while a unit is 11.1, 10.2 and 9.3 fF, so the
+compensation, which is MIM like the units, can be right at one corner only.
 
 One more attempt was made on the model row, besides the three on the transistors' analog error in
 Accuracy: half-size dummy switches on each plate, turned on by the opposite phase as the input gate
-turns off, to take back the injection. Run through the same characterisation at the three corners,
+turns off, to take back the injection. Run through the same characterisation at the three corners on
+a copy of the project (while designing, not kept),
 they widened the gain spread on plate A from 0.97% to 1.10% and the curvature to 0.23 to 0.32 LSB,
 and were not kept. What would meet the row is less non-switched capacitance against the unit, a
 larger unit or a smaller input gate, each a change of the arrays' plan.
@@ -396,8 +402,9 @@ Logic
 
 - A 34-bit output port of the co-simulation wrapper stayed at 0 under ngspice's Icarus bridge, which
   carries at most 32 bits in one port. The wrapper now has two output ports, 28 and 6 bits wide.
-- Icarus 13's ``$isunknown`` returned 1 for a concatenation of known outputs. The testbench tests for
-  unknown bits with a reduction XOR against ``1'bx`` instead.
+- Icarus 13's ``$isunknown`` returned 1 for a concatenation of known outputs. The first testbench
+  tested for unknown bits with a reduction XOR against ``1'bx`` instead, and the present ones count
+  them bit by bit with ``=== 1'bx`` and ``=== 1'bz``.
 - Verilator warned that a function argument named ``code`` hid a port, and Icarus printed notices about
   constant selects in ``always_*`` blocks. The argument was renamed, and the Gray decode moved to
   continuous assignments.
@@ -405,8 +412,9 @@ Logic
   capacitor under trial returns low on a 1, so the testbench was wrong and the RTL right.
 - Two deliberately broken copies of the RTL first passed the testbench: one applied a mode change at any
   edge, because the testbench always changed mode at the last moment, and one turned ``vref_on`` on at f_8
-  instead of f_9. The testbench now varies the lead of a mode change, includes one that comes too late, and
-  checks ``vref_on`` at f_8. All twelve broken copies tried then failed (run by hand, not kept).
+  instead of f_9. The testbench then varied the lead of a mode change, included one that came too late,
+  and checked ``vref_on`` at f_8, and all twelve broken copies tried failed (run by hand, not kept). The
+  logic bench below keeps those checks.
 - The bridge delays were first read from ``sg13g2_dfrbp_1``, but synthesis maps every register to
   ``sg13g2_dfrbpq_1``, so the figures were replaced by that cell's.
 - The whole-circuit decks first held ``rst_n`` low for two falling edges only. The logic needs four to
@@ -439,9 +447,8 @@ the half's last frame has ended.
 
 Every code is compared with the ideal code floor((vin - shift) x 2^N / vdda), clipped, where the
 shift is the trimmed threshold referred to vin through the array's attenuation, both read from the
-parameter file. The nominal model is ideal to 1e-4 LSB, so each input is kept at least 0.1 precise LSB
-(0.05 fast LSB) from every shifted transition, the bench checks that margin, and the code must be
-exact. Each frame is also followed edge by edge against the frame tables, and every edge checks the
+parameter file. The nominal model is ideal to 1e-4 LSB, so each input is kept at least 0.05 LSB of
+its mode from every shifted transition, the bench checks that margin, and the code must be exact. Each frame is also followed edge by edge against the frame tables, and every edge checks the
 interlocks, one-cycle ``valid``, ``half`` and the code latency. A last check makes sure that the trim
 moved codes in both modes (59 fast and 52 precise codes) and that inputs past the rails were
 converted.
@@ -476,6 +483,9 @@ per-signal count must equal the count over one concatenation.
      - every output
      - 0
 
+``rst_n`` stays low through the reset test. The outputs after its release, from the first frames
+on, are checked by the logic bench.
+
 The planted fault ``tests/faults/precise_bit_slip.patch`` ends the capture window of the decision
 register at step 6 in both modes, so precise codes lose their seventh decision and slip one place.
 
@@ -491,17 +501,17 @@ register at step 6 in both modes, so precise codes lose their seventh decision a
      - 0
      - 81350
      - 0
-     - 1.1 s and 0.1 s, compile included
+     - under 2 s, compile included
    * - ``signoff sim signoff/lavra.toml logic --out build/logictest``
      - 0 (row met)
      - 81350
      - 0 (row met)
-     - 2.0 s wall
+     - about 2 s
    * - ``python3 benches/logic.py`` in a copy with ``precise_bit_slip.patch``
      - 324
      - 81350
      - 0
-     - 1.2 s
+     - under 2 s
 
 ``signoff run --only faults`` on a configuration holding only the ``logic`` bench and this fault
 (outside CI, 2026-12-24) reported ``caught by spec:logic_bench: 324 (at most 0) at tt`` in 5 s. On the

@@ -55,7 +55,7 @@ failing case below is a hand estimate, not a simulation, unless the last column 
      - serious
      - Budgets are kept in millivolts per mode at slow_cold, static lines within 0.45 fast LSB. The ideal
        code is floor(vin x 2^N / vdda).
-     - ``fast_codes``, ``precise_codes``; ``fast_inl`` and ``fast_dnl`` once the model exists (pending).
+     - ``fast_codes``, ``precise_codes``, ``fast_inl`` (unmet at slow_cold and fast_hot) and ``fast_dnl``.
    * - R6
      - A first-stage trim's step moved about four times across corners (5.6 mV at fast_hot).
      - serious
@@ -87,8 +87,9 @@ failing case below is a hand estimate, not a simulation, unless the last column 
    * - R11
      - The model's agreement rows need block simulations at the same corner, and benches share no results.
      - minor
-     - The post scripts of ``fast`` and ``precise`` will run their own block simulations.
-     - ``model_agrees_fast``, ``model_agrees_precise`` (pending until the model exists).
+     - The post scripts of ``fast`` and ``precise`` run their own block simulations on their run's
+       netlist and corner.
+     - ``model_agrees_fast``, ``model_agrees_precise``.
    * - S1
      - Fast mode, slow_cold, vin = 1.08 V: if the comp_in reset gate is released 200 ps after the mux
        closes, about 18 fC leaves the plate, 1.6 LSB before the first decision. Bridge delays in the benches
@@ -103,7 +104,7 @@ failing case below is a hand estimate, not a simulation, unless the last column 
        1.2 mV at 3 sigma. ngspice devices are silent in transient, so no row would see it.
      - serious
      - A noise line of 0.2 mV rms for the comparator, estimated with .noise at each corner and recorded as
-       an estimate. The model will take it as a parameter.
+       an estimate. The model takes it as a parameter (``cmp_noise_uv``).
      - Own row ``comparator_noise`` (``noise`` bench). The estimate, 0.59 to 0.78 mV over the corners
        (CI run), misses the line and stands in ``signoff/pending``.
    * - S3

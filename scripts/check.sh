@@ -44,7 +44,7 @@ done
 
 stage datasheet-plots python3 scripts/datasheet.py build/signoff/lavra build/datasheet
 
-echo "=== signoff/pending (rows not met and parts not built)"
+echo "=== signoff/pending (rows and plan budgets not met)"
 cat signoff/pending
 echo "=== wall time of each stage"
 printf '%s\n' "${times[@]}"

@@ -160,6 +160,9 @@ def load_model_runs(spec, table):
             if abs(fast_inl[where] - largest_inl(vdda, transitions, "fast")) > 1e-3:
                 raise DatasheetError(f"{path} does not give the fast_inl of values.csv at {where}")
             runs.setdefault(corner, {})[sample] = (vdda, transitions)
+    missing = sorted(set(fast_inl) - {f"{corner} sample {sample}" for corner in runs for sample in runs[corner]})
+    if missing:
+        raise DatasheetError("values.csv has fast_inl at " + ", ".join(missing) + " with no model run folder")
     return runs
 
 
@@ -268,7 +271,7 @@ def draw_linearity(mode, picks, worst, path, note):
         axes.grid(True, linewidth=0.3)
     lower.legend(fontsize=7, loc="best", ncol=2)
     shown = ", ".join(f"{corner} sample {sample}" for corner, sample, _, _ in picks)
-    upper.set_title(f"{mode.capitalize()} mode model, {bits} bits: {shown} ({worst} has the worst INL)", fontsize=9)
+    upper.set_title(f"{mode.capitalize()} mode model, {bits} bits: {shown}, worst INL at {worst}", fontsize=9)
     save(figure, path, note)
 
 

@@ -195,3 +195,11 @@ def test_model_differences_missing_code_is_full_scale():
     assert max(differences) == 256
     differences, _ = codes.model_differences(inputs, transistor, transistor + [(2, 3, 0, "precise")], [], [])
     assert max(differences) == 256
+
+
+def test_model_code_from_the_wrong_half_is_full_scale():
+    inputs = [("fast", 0, 0.2), ("fast", 1, 0.8)]
+    transistor = [(0, 25, 0, "fast"), (1, 102, 1, "fast")]
+    modelled = [(0, 25, 1, "fast"), (1, 102, 1, "precise")]
+    differences, _ = codes.model_differences(inputs, transistor, modelled, [], [])
+    assert differences == [128, 128]

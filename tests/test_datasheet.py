@@ -3,6 +3,7 @@ import io
 import math
 import os
 import sys
+import shutil
 import tempfile
 import unittest
 from pathlib import Path
@@ -113,6 +114,13 @@ class Linearity(unittest.TestCase):
             (spec / "model" / "tt").mkdir(parents=True)
             with self.assertRaises(DatasheetError):
                 datasheet.model_runs(spec)
+
+    def test_row_without_its_run_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec = make_run(folder, {("tt", 1): (0.1, 0.0, 0.0), ("fast_hot", 1): (0.3, 0.0, 0.0)})
+            shutil.rmtree(spec / "model" / "fast_hot_sample_1")
+            with self.assertRaises(DatasheetError):
+                picked(spec, "fast")
 
     def test_run_unlike_its_row_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -170,3 +170,18 @@ def test_capture_setup_by_supply():
     assert model.capture_setup_ns(1.08) == pytest.approx(0.1907)
     assert model.capture_setup_ns(1.2) == pytest.approx(0.1125)
     assert model.capture_setup_ns(1.32) == pytest.approx(0.0758)
+
+
+def test_worse_delays_both_orders():
+    assert model.worse_delays([0.6e-9, 0.45e-9], [0.55e-9, 0.5e-9]) == pytest.approx([0.6, 0.5])
+    assert model.worse_delays([0.55e-9, 0.5e-9], [0.6e-9, 0.45e-9]) == pytest.approx([0.6, 0.5])
+
+
+@pytest.mark.parametrize("up, down", [([0.0], [0.5e-9]), ([0.5e-9], [-1e-10]), ([0.5e-9], []), ([], [])])
+def test_worse_delays_without_a_delay_fails(up, down):
+    with pytest.raises(model.MeasurementError):
+        model.worse_delays(up, down)
+
+
+def test_compensation_size_from_the_core():
+    assert model.compensation_size() == "w=3.9u l=3.9u"

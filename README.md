@@ -37,10 +37,13 @@ compensation and the kit cells around them are schematic with estimated wire loa
 figure below is from transistors with the extracted arrays (marked *ext.*); comparator figures are from
 the schematic (*sch.*), and the linearity rows from the real-number model (*model*), the worst of 8
 mismatch samples at each corner. Unless a line says otherwise the figures come from one run of
-`make check` on 2026-12-24 (both configurations, 44 minutes on 8 cores; `lavra_cdac` SIGNOFF PASS,
-`lavra` SIGNOFF OPEN), read from `build/signoff/*/spec/table.md` and the benches' logs. The analog error is the
-comparator input before the last decision against its ideal value, in LSB of the mode, so it shows the
-margin that a code error of 1 hides. Rows not yet met and parts not yet built are in `signoff/pending`.
+`make check` on 2026-12-24 (both configurations, 44 minutes on 8 cores, with the model's
+characterisation running its ngspice runs one after another; `lavra_cdac` SIGNOFF PASS, `lavra`
+SIGNOFF OPEN), read from `build/signoff/*/spec/table.md` and the benches' logs. A clean-clone `.ci/run`
+of the same day gave the same `values.csv`. signoff's table calls the whole-circuit rows "met on the
+schematic", since the configuration is of kind models, but each run's netlist holds the extracted
+arrays. The analog error is the comparator input before the last decision against its ideal value, in
+LSB of the mode, so it shows the margin that a code error of 1 hides. Rows and plan budgets not yet met are in `signoff/pending`.
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -107,7 +110,7 @@ Verilog 13, Verilator 5, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD,
 KLayout's Python module, Magic and Netgen (through `signoff`), Python 3 with pytest, NumPy and
 matplotlib, GNU make, and the sign-off command `signoff`, which the project needs and does not
 contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then the rows and
-parts not yet met are listed, with their figures and reasons, in `signoff/pending`.
+plan budgets not yet met are listed, with their figures and reasons, in `signoff/pending`.
 
 Draw the arrays (`build/layout/lavra_cdac.gds`) and render the layout picture
 (`doc/lavra_cdac_layout.png`, made by `scripts/layout/png.py`):
