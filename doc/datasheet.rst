@@ -11,7 +11,7 @@ pins.
 
 Unless a figure says otherwise it comes from one run of ``make check`` on 2026-12-24 (both
 configurations, ``values.csv`` of 05:31 UTC), read from ``build/signoff/lavra/spec/values.csv`` and
-the benches' logs. Each figure is marked by what was simulated:
+the benches' logs. A clean-clone ``.ci/run`` of the same day gave the same ``values.csv``. Each figure is marked by what was simulated:
 
 - *ext.*: the whole circuit in ngspice with the arrays and their drivers as extracted from the layout,
   and the comparator, the switches and the kit cells from their schematics;
@@ -208,8 +208,9 @@ against its ideal value, in LSB of the mode, and shows the margin that a code er
 
 "not run" marks a row that the specification holds at the typical corner alone. (1) signoff draws
 mismatch samples at the typical corner only, so these come from ``signoff sim signoff/lavra.toml trim
---corner C --samples 24``, run once outside CI on 2026-12-23. The model's codes
-agree with the transistors' within one code at every corner, and its analog error at the last
+--corner C --samples 24``, run once outside CI on 2026-12-23.
+
+The model's codes agree with the transistors' within one code at every corner, and its analog error at the last
 decision is within 0.21, 0.31 and 0.30 fast LSB of theirs at tt, slow_cold and fast_hot, and within
 0.43, 0.67 and 0.46 precise LSB (post logs of the fast and precise runs). The rows not met are listed
 in ``signoff/pending`` with their attempts. The fast INL and both analog errors come from one cause:

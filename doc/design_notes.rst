@@ -226,6 +226,9 @@ Whole-circuit benches
   model run took 78 to 119 s for its characterisation and the flow 155 s. The spec stage of
   ``signoff/lavra.toml`` took 1290 s and its three planted faults 636 s side by side, most of it the
   model fault's 24 characterisations.
+- With up to three ngspice runs of one characterisation side by side, the next clean-clone
+  ``.ci/run`` took 28 minutes (2026-12-24): the spec stage 1120 s, the faults 505 s, a model run 72
+  to 104 s, and the slowest whole-circuit run, precise at slow_cold, 461 s with its post script.
 
 Accuracy
 --------
@@ -330,10 +333,10 @@ the best trim code, and the linearity rows come from those transitions against f
 run took 75 s of one core alone at tt with its ngspice runs one after another, and 91 to 143 s of wall
 time inside a whole ``make check``, somewhat over the minute we aimed at. With up to three side by
 side it took 48 s of wall time and 107 s of CPU at tt, beside a running check (both runs on copies
-while designing, not kept). The planted model
-fault reruns all 24 of them and took 23 minutes of that check when the runs went one after another,
-so up to three ngspice runs of one characterisation now go side by side. The logic bench takes 2 s
-and the flow about 2 minutes on 2 cores.
+while designing, not kept). The planted model fault reruns all 24 of them and took 23 minutes of
+that check when the runs went one after another, so up to three ngspice runs of one
+characterisation now go side by side. The logic bench takes 2 s and the flow about 2 minutes on 2
+cores.
 
 The fast and precise benches' post scripts make the same block simulations on their own run's netlist
 and corner header, convert the bench's known inputs with the model at trim 0 and compare. With the
@@ -358,6 +361,9 @@ characterisation on copies of the project at the three corners, while designing,
 - The delay was first measured on the comparator bench's two copies. Each copy draws its own
   mismatch, so the offset from the trim search did not apply, and one polarity never flipped on 5 of
   8 samples. The delay deck is now the trim search's deck, which draws the same mismatch.
+- The post scripts first gave the model's drivers the parameter file's path relative to the
+  project, while the drivers run in the run folder, so no driver could open it. Paths are now
+  absolute.
 
 With these, the model's codes are within one code of the transistors' at every corner (rows
 model_agrees_fast and model_agrees_precise), and its analog error at the last decision is within

@@ -128,10 +128,10 @@ the pending list, with the wall time of each stage):
 
     make check
 
-A whole `make check` took 33 minutes on 8 cores on a clean clone, a little over the half hour we aim
-at. The model bench characterises the blocks 24 times (8 mismatch samples at each of three corners),
-the fast and precise post scripts characterise them again on their own netlists, and the planted
-fault of the arrays reruns all 24 model runs, so the faults take 11 minutes of it.
+A whole `make check` took 28 minutes on 8 cores on a clean clone (2026-12-24). Most of it is
+simulation: the model bench characterises the blocks 24 times (8 mismatch samples at each of three
+corners), the fast and precise post scripts characterise them again on their own netlists, and the
+planted fault of the arrays reruns all 24 model runs, so the faults take 8 minutes of it.
 
 `.ci/run` installs what these use and runs `make check`. `make gate` runs the input gate's bench at the
 three corners, and `make crossings` runs the gate, comparator, trim and noise benches at the crossings
