@@ -11,7 +11,7 @@ MODEL := model/lavra_model.sv model/lavra_model_core.sv model/lavra_model_params
 DRIVERS := build/model/lavra_transitions_tb.vvp build/model/lavra_codes_tb.vvp build/model/lavra_sine_tb.vvp
 MODEL_PARAMS := tests/cases/model_nominal.params
 
-.PHONY: all rtl stimulus model model-verilator unit logic test signoff check convert gate layout layout-png crossings flow datasheet clean
+.PHONY: all rtl stimulus model model-verilator unit logic test signoff check convert gate layout layout-png crossings budget flow datasheet clean
 
 all: rtl stimulus layout model
 
@@ -113,6 +113,31 @@ crossings: layout
 	    [ $${PIPESTATUS[0]} -ne 2 ] || exit 1; \
 	  done; \
 	done
+
+# ERROR BUDGET AT THE ENDS OF THE FAST RANGE
+# The model is characterised at the nominal sample with each source, one run after the other, at
+# the locked corners and at the crossings of ss and ff with 1.08 V and 85 C. signoff sim exits 1
+# when a row of the bench is missed, so the test of a run is its parameter file.
+BUDGET_RUNS := $(CONFIG):tt $(CONFIG):slow_cold $(CONFIG):fast_hot \
+  build/budget/crossings.toml:slow_hot build/budget/crossings.toml:fast_hot_low
+BUDGET_BENCHES := model:1kohm model_50ohm:50ohm
+
+budget: layout model
+	@mkdir -p build/budget
+	$(PYTHON) scripts/crossings.py build/budget/crossings.toml $(foreach pair,$(BUDGET_BENCHES),--bench $(firstword $(subst :, ,$(pair))))
+	files=(); \
+	for run in $(BUDGET_RUNS); do \
+	  config=$${run%:*}; corner=$${run##*:}; \
+	  for pair in $(BUDGET_BENCHES); do \
+	    bench=$${pair%:*}; source=$${pair##*:}; out=build/budget/$$bench.$$corner; \
+	    $(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 -j 1 --out $$out 2>&1 | tee $$out.txt; \
+	    [ $${PIPESTATUS[0]} -ne 2 ] || exit 1; \
+	    params=$$out/spec/$$bench/$$corner/model.params; \
+	    [ -f $$params ] || { echo "budget: $$bench at $$corner wrote no $$params"; exit 1; }; \
+	    files+=("$$corner.$$source=$$params"); \
+	  done; \
+	done; \
+	$(PYTHON) scripts/budget.py --out build/budget "$${files[@]}"
 
 # STOCK OPENROAD FLOW ON THE LOGIC
 flow:

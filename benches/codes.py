@@ -18,6 +18,12 @@ and corner (benches/model.py), converts the same inputs with the real-number mod
 at trim 0, and prints model_difference_lsb, the largest code difference between the
 model and the transistors, and model_analog_difference_lsb, the largest difference
 of their analog errors at the last decision.
+
+The analog error is referred to the input. The plate carries only the fraction
+a = (c_total - 2 c_comp + c_injection) / c_total of a change of vin, so the
+comparator input is divided by the a of the plate that the decision reads, taken
+from the capacitances in the run's own model.params and never from the codes.
+plate_gain_a, and plate_gain_b in fast mode, print them.
 """
 import math
 import os
@@ -98,10 +104,61 @@ def last_threshold(mode, code):
     return (2 * (code // 2) + 1) / 2 ** BITS[mode]
 
 
-def analog_error(mode, fraction, code, delta, vdd):
-    """Comparator input before the last decision against its ideal value, in LSB of the mode."""
+def analog_error(mode, fraction, code, delta, vdd, gain):
+    """Comparator input before the last decision, divided by the plate's gain, against vin less the
+    ideal threshold, in LSB of the mode."""
     lsb = vdd / 2 ** BITS[mode]
-    return (delta - (fraction - last_threshold(mode, code)) * vdd) / lsb
+    return (delta / gain - (fraction - last_threshold(mode, code)) * vdd) / lsb
+
+
+# PLATE GAIN
+
+def read_params(path):
+    """Lines 'name value' of a model.params file, '#' starting a comment."""
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            try:
+                if len(words) != 2:
+                    raise ValueError
+                value = float(words[1])
+            except ValueError:
+                raise BadInput(f"{path}:{number}: expected 'name value', got {line.strip()!r}") from None
+            if not math.isfinite(value) or words[0] in params:
+                raise BadInput(f"{path}:{number}: garbled or repeated: {line.strip()!r}")
+            params[words[0]] = value
+    return params
+
+
+def plate_gain(params, plate):
+    """Fraction of a change of vin that plate a or b carries: its linear sampled charge per volt
+    over its capacitance with the mux closed."""
+    names = [f"{name}_{plate}" for name in ("c_total", "c_comp", "c_injection")]
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise BadInput("model.params has no " + ", ".join(missing))
+    c_total, c_comp, c_injection = (params[name] for name in names)
+    if not c_total > 0:
+        raise BadInput(f"c_total_{plate} {c_total:g} fF is not positive")
+    gain = (c_total - 2 * c_comp + c_injection) / c_total
+    if not 0.5 < gain <= 1.0:
+        raise BadInput(f"plate {plate} carries {gain:.4f} of the input, outside 0.5 to 1")
+    return gain
+
+
+def decision_plate(mode, half):
+    """Plate on comp_in at the last decision: a fast half reads its own, and precise mode reads A
+    against B holding vref."""
+    return "ab"[half] if mode == "fast" else "a"
+
+
+def plate_gains(params, inputs):
+    """Gain of every plate that the inputs' last decisions read."""
+    plates = sorted({decision_plate(mode, half) for mode, half, _ in inputs})
+    return {plate: plate_gain(params, plate) for plate in plates}
 
 
 def read_measures(text, pattern):
@@ -121,22 +178,31 @@ def read_measures(text, pattern):
     return values
 
 
-def analog_errors(bench, inputs, codes, text, vdd):
-    """Analog error of each converted input at its last decision, in LSB: the comparator input just
-    before that decision (cmp_delta_I_7 or residue_I in run.log) less vin minus the threshold that
-    the bits above put there. The comparator's own offset is not in it."""
+def last_inputs(bench, inputs, codes, text):
+    """Comparator input (V) just before the last decision of each converted input: cmp_delta_I_7
+    or residue_I in run.log."""
     pattern = r"cmp_delta_(\d+)_7" if bench == "fast" else r"residue_(\d+)"
-    deltas = read_measures(text, pattern)
-    errors = []
-    for index, (mode, _, fraction) in enumerate(inputs):
-        if index >= len(codes):
-            break
-        if index not in deltas:
+    measured = read_measures(text, pattern)
+    deltas = []
+    for index in range(min(len(inputs), len(codes))):
+        if index not in measured:
             raise BadInput(f"input {index} has no comparator input before its last decision")
-        errors.append(analog_error(mode, fraction, codes[index][1], deltas[index], vdd))
-    if not errors:
+        deltas.append(measured[index])
+    if not deltas:
         raise BadInput("no conversion to judge")
-    return errors
+    return deltas
+
+
+def analog_errors(inputs, codes, deltas, vdd, params):
+    """Analog error of each converted input at its last decision, in LSB, referred to the input:
+    the comparator input over the gain of the plate it reads, less vin minus the threshold that the
+    bits above put there. The comparator's own offset is not in it."""
+    count = min(len(inputs), len(codes))
+    if len(deltas) < count:
+        raise BadInput(f"{count} conversions but {len(deltas)} comparator inputs")
+    gains = plate_gains(params, inputs[:count])
+    return [analog_error(mode, fraction, codes[index][1], deltas[index], vdd, gains[decision_plate(mode, half)])
+            for index, (mode, half, fraction) in enumerate(inputs[:count])]
 
 
 def read_decisions(text, vdd):
@@ -233,7 +299,7 @@ def main(argv):
             vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
             if not math.isfinite(vdd):
                 raise BadInput("SIGNOFF_VDD is not set")
-            analog = analog_errors(argv[1], inputs, codes, text, vdd)
+            deltas = last_inputs(argv[1], inputs, codes, text)
             if argv[1] == "fast":
                 low, high = offset_bracket(read_decisions(text, vdd))
         except (OSError, BadInput, ValueError) as error:
@@ -246,12 +312,14 @@ def main(argv):
             if not math.isfinite(vddd):
                 raise BadInput("SIGNOFF_VDDD is not set")
             codes_path, residues_path = model.agreement(argv[1], folder, vdd, vddd)
+            params = read_params(os.path.join(os.path.dirname(codes_path), "model.params"))
+            gains = plate_gains(params, inputs)
+            analog = analog_errors(inputs, codes, deltas, vdd, params)
             model_codes = read_codes(codes_path)
             residues = read_residues(residues_path)
             if len(residues) != len(model_codes):
                 raise BadInput("the model logged a different number of codes and residues")
-            model_analog = [analog_error(mode, fraction, code[1], residue, vdd) for (mode, _, fraction), code, residue
-                            in zip(inputs, model_codes, residues)]
+            model_analog = analog_errors(inputs, model_codes, residues, vdd, params)
         except (OSError, BadInput, ValueError, model.MeasurementError) as error:
             print(f"error: model: {error}", file=sys.stderr)
             return 1
@@ -270,6 +338,8 @@ def main(argv):
         print(f"offset_trim0_mv = {(low + high) / 2 * 1e3:.4f}")
         print(f"offset_trim0_bracket_mv = {(high - low) * 1e3:.4f}")
     if analog:
+        for plate, gain in gains.items():
+            print(f"plate_gain_{plate} = {gain:.5f}")
         print(f"analog_error_lsb = {max(abs(error) for error in analog):.4f}")
     print(f"codes_logged = {len(codes)}")
     print(f"code_error_lsb = {max(errors)}")

@@ -1,3 +1,4 @@
+import argparse
 import concurrent.futures
 import math
 import os
@@ -22,6 +23,7 @@ BEFORE_DECISION = 0.1e-9                  # reads this long before a rising edge
 PIN_DELAY = 0.2e-9                        # logic pins move this long after a falling edge
 PARALLEL_RUNS = 3                         # ngspice runs of one characterisation side by side
 DELAY_LEVELS = (1e-3, 10e-3)              # V of overdrive about the offset, for the delay fit
+TRIM_CHECKS = 2                           # checks of the trim code, the second after re-choosing it
 
 # Both plates of a fast run sample LEVEL, then move groups that bring them near vref, where the
 # sampled charge is read with little error from the capacitance's voltage dependence. The middle
@@ -47,7 +49,32 @@ MOVE_EDGE = 7          # array A moves its groups
 SAMPLE_B_EDGE = 9      # input gate B opens
 MOVE_B_EDGE = 11       # array B moves its groups
 MUX_B_EDGE = 14        # mux A opened one edge before
-READS = {"a0": MOVE_EDGE, "step": MOVE_EDGE + 2, "a1": SAMPLE_EDGE + 8, "b1": SAMPLE_B_EDGE + 8}
+READS = {"a0": MOVE_EDGE, "step": MOVE_EDGE + 2, "a1": SAMPLE_EDGE + 8,
+         "b0": MOVE_B_EDGE, "b1": SAMPLE_B_EDGE + 8}
+PINS = (("sample_a", "sample_b", "mux_a", "mux_b", "ref_b", "vref_on")
+        + tuple(f"p{side}_n{group}" for side in "ab" for group in range(GROUPS)))
+
+# EDGES OF THE CAPACITANCE RUN
+# The clock is stopped, and the pins move on edges this far apart. Each group rises in its own
+# window, the half unit first so that no larger group's tail falls into it. At slow_cold the
+# charge of groups 11 and 12 settles to 0.02 fF in 2.8 ns, and of groups up to 6 to 0.01 fF in
+# 1.8 ns.
+GROUP_STEP = 0.5e-9
+FIRST_GROUP_EDGE = 2
+GROUP_ORDER = (13,) + tuple(range(13))
+COMP_HALVES = tuple((side, half) for side in "ab" for half in ("xlow", "xhigh"))
+
+
+def group_windows():
+    """(group, first edge, edges) of every group's window in the capacitance run, in order."""
+    windows, edge = [], FIRST_GROUP_EDGE
+    for group in GROUP_ORDER:
+        length = 6 if 7 <= group <= 12 else 4
+        windows.append((group, edge, length))
+        edge += length
+    return windows
+
+DEFAULT_SOURCE = 1000.0  # Ohm in series with vin, as on the whole-circuit decks
 
 
 class MeasurementError(Exception):
@@ -93,12 +120,15 @@ def read_values(text, names):
 class Setup:
     """Corner header, netlist and supplies of one characterisation."""
 
-    def __init__(self, header, netlist, folder, vdd, vddd):
+    def __init__(self, header, netlist, folder, vdd, vddd, source=DEFAULT_SOURCE):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.vdd = vdd
         self.vddd = vddd
+        if not (math.isfinite(source) and source > 0):
+            raise MeasurementError(f"source resistance {source:g} Ohm is not positive")
+        self.source = source
         if not self.header.is_file():
             raise MeasurementError(f"no corner header at {self.header}")
         if not self.netlist.is_file():
@@ -117,64 +147,15 @@ class Setup:
                           trim.kit_cells(cells, self.defined)])
 
 
-# GROUP CAPACITANCES
-
-def compensation_size():
-    """w and l of one half of the gain compensation, as lavra_core draws it."""
-    text = (ROOT / "circuits/lavra_core.sp").read_text()
-    found = re.findall(r"(?m)^xcomp\s+near\s+far\s+cap_cmim\s+(w=\S+\s+l=\S+)", text)
-    if len(found) != 1:
-        raise MeasurementError(f"circuits/lavra_core.sp has {len(found)} compensation capacitors, expected one")
-    return found[0]
-
-
-def array_deck(setup):
-    """Both extracted arrays with their plates held at vdd/2; each group's bottom rises in turn,
-    and the charge that its plate source takes is the group's capacitance times vdda."""
-    lines = ["* model: group capacitances of the extracted arrays", setup.includes(), "",
-             "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vddd}", "vvss vss 0 0",
-             "vtop_a top_a 0 {vdd/2}", "vtop_b top_b 0 {vdd/2}"]
-    for group in range(GROUPS):
-        start = 1 + 3 * group
-        lines.append(f"vgroup{group} group{group} 0 pwl(0 {{vddd}} {start}n {{vddd}} {start}.05n 0)")
-        lines.append(f"xpa_n{group} pa_n{group} group{group} vddd vss sg13g2_buf_2")
-        lines.append(f"xpb_n{group} pb_n{group} group{group} vddd vss sg13g2_buf_2")
-    ports = " ".join(f"pa_n{k}" for k in range(GROUPS)) + " " + " ".join(f"pb_n{k}" for k in range(GROUPS))
-    lines.append(f"xdut top_a top_b {ports} vdda vss lavra_cdac")
-    comp_start = 1 + 3 * GROUPS
-    lines += ["* one half of the gain compensation, on a held plate",
-              "vcomp_top comp_top 0 {vdd/2}",
-              f"vcomp_step comp_step 0 pwl(0 0 {comp_start}n 0 {comp_start}.05n {{vdd}})",
-              f"xcomp comp_top comp_step cap_cmim {compensation_size()}",
-              f".tran 10p {comp_start + 3}n"]
-    for group in range(GROUPS):
-        start = 1 + 3 * group
-        for side in "ab":
-            lines.append(f".meas tran q_{side}_{group} integ i(vtop_{side}) from={start - 0.2:g}n to={start + 2.8:g}n")
-    lines.append(f".meas tran q_comp integ i(vcomp_top) from={comp_start - 0.2:g}n to={comp_start + 2.8:g}n")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def group_capacitances(values, vdd):
-    """fF of each group and side, and of the compensation (both halves), from the charges in C."""
-    groups = {}
-    for side in "ab":
-        for group in range(GROUPS):
-            charge = values[f"q_{side}_{group}"]
-            if charge <= 0:
-                raise MeasurementError(f"group {group} of array {side} took no charge ({charge:g} C)")
-            groups[side, group] = charge / vdd * 1e15
-    if values["q_comp"] <= 0:
-        raise MeasurementError("the compensation capacitor took no charge")
-    return groups, 2 * values["q_comp"] / vdd * 1e15
-
-
-# CORE RUNS
+# CORE DECKS
 
 def pin_source(name, level_of_edge, period, vddd_expr="{vddd}"):
     """PWL for a logic pin that starts at level_of_edge[0] and takes level_of_edge[edge] after
-    each falling edge listed, driven through the logic's sg13g2_buf_2."""
+    each falling edge listed, driven through the logic's sg13g2_buf_2. A pin that never moves
+    gets a DC source on the same buffer."""
+    if len(level_of_edge) == 1:
+        return [f"v{name} {name}_src 0 {vddd_expr if level_of_edge[0] else 0}",
+                f"x{name} {name} {name}_src vddd vss sg13g2_buf_2"]
     points = [f"0 {vddd_expr if level_of_edge[0] else 0}"]
     for edge, level in sorted(level_of_edge.items()):
         if edge == 0:
@@ -186,30 +167,37 @@ def pin_source(name, level_of_edge, period, vddd_expr="{vddd}"):
     return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"x{name} {name} {name}_src vddd vss sg13g2_buf_2"]
 
 
-def core_deck(setup, title, period, level, far, pins, reads, stop_edge):
-    """lavra_core with its logic pins driven by sources. pins maps a pin to {edge: level};
-    a pin not listed is held by a DC source at its value in pins_static. reads maps a name to
-    the rising edge before which comp_in - comp_ref is read."""
+def core_lines(setup, title, period, vin, pins, clock=True):
+    """lavra_core with its logic pins driven by sources, up to its output load. vin is the
+    source's value or PWL; pins maps every pin in PINS to {edge: level}."""
+    if sorted(pins) != sorted(PINS):
+        raise MeasurementError(f"a core deck drives {sorted(set(pins) ^ set(PINS))} wrongly")
     lines = [f"* model: {title}", setup.includes(), f'.include "{ROOT / "circuits/lavra_core.sp"}"', "",
              f".param tck={period * 1e9:g}n",
              "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vddd}", "vvss vss 0 0",
-             f"vvin vin_src 0 pwl(0 {{{level}*vdd}} {(SAMPLE_EDGE + 0.5) * period * 1e9:g}n {{{level}*vdd}}"
-             f" {(SAMPLE_EDGE + 0.5) * period * 1e9 + 0.1:g}n {{{far}*vdd}})",
-             "rvin vin_src vin 1k",
+             f"vvin vin_src 0 {vin}", f"rvin vin_src vin {setup.source:g}",
              "vvref vref_src 0 {vdd/2}", "rvref vref_src vref 1k",
-             "vclk clk_src 0 pulse(0 {vddd} {tck/2} 30p 30p {tck/2-30p} {tck})", "rclk clk_src clk 50",
-             "vtrim trim_src 0 0"]
+             "vclk clk_src 0 pulse(0 {vddd} {tck/2} 30p 30p {tck/2-30p} {tck})" if clock else "vclk clk_src 0 0",
+             "rclk clk_src clk 50", "vtrim trim_src 0 0"]
     lines += [f"rtrim{bit} trim_src trim{bit} 100" for bit in range(5)]
-    for name, levels in pins.items():
-        if len(levels) == 1:
-            lines.append(f"v{name} {name} 0 {'{vddd}' if levels[0] else 0}")
-        else:
-            lines += pin_source(name, levels, period)
+    # Every pin gets its buffer, moving or not, and in the same order: the kit draws each
+    # instance's mismatch in netlist order, so every core deck then holds the same core.
+    for name in PINS:
+        lines += pin_source(name, pins[name], period)
     ports = " ".join([f"pa_n{k}" for k in range(GROUPS)] + [f"pb_n{k}" for k in range(GROUPS)])
     lines += [f"xcore vin vref clk trim0 trim1 trim2 trim3 trim4 {ports}",
               "+ sample_a sample_b mux_a mux_b ref_b vref_on dout vdda vddd vss lavra_core",
-              "xdout_load load dout vddd vss sg13g2_buf_1",
-              "eprobe cmp_diff 0 xcore.comp_in xcore.comp_ref 1",
+              "xdout_load load dout vddd vss sg13g2_buf_1"]
+    return lines
+
+
+def core_deck(setup, title, period, level, far, pins, reads, stop_edge):
+    """A core run. reads maps a name to the rising edge before which comp_in - comp_ref and
+    both plates are read."""
+    turn = (SAMPLE_EDGE + 0.5) * period * 1e9
+    vin = f"pwl(0 {{{level}*vdd}} {turn:g}n {{{level}*vdd}} {turn + 0.1:g}n {{{far}*vdd}})"
+    lines = core_lines(setup, title, period, vin, pins)
+    lines += ["eprobe cmp_diff 0 xcore.comp_in xcore.comp_ref 1",
               ".save v(cmp_diff) v(vdda) v(xcore.top_a) v(xcore.top_b)",
               ".option reltol=1e-3",
               f".tran 100p {(stop_edge - 0.5) * period * 1e9:g}n",
@@ -222,6 +210,68 @@ def core_deck(setup, title, period, level, far, pins, reads, stop_edge):
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
+
+# GROUP AND COMPENSATION CAPACITANCES
+
+def capacitance_deck(setup):
+    """The core with both plates held at vdd/2 by sources on its plate nodes, its input gates
+    open and its clock stopped. Each group's bottom rises in turn, and the charge that its plate
+    source takes is the group's capacitance times vdda. The compensation halves' capacitors are
+    read from the same instances."""
+    windows = group_windows()
+    pins = {"sample_a": {0: 0}, "sample_b": {0: 0}, "mux_a": {0: 0}, "mux_b": {0: 0}, "ref_b": {0: 0},
+            "vref_on": {0: 1}}
+    for side in "ab":
+        for group, edge, _ in windows:
+            pins[f"p{side}_n{group}"] = {0: 1, edge: 0}
+    lines = core_lines(setup, "group and compensation capacitances in the core", GROUP_STEP, "{vdd/2}", pins,
+                       clock=False)
+    lines += ["vtop_a xcore.top_a 0 {vdd/2}", "vtop_b xcore.top_b 0 {vdd/2}"]
+    halves = [f"@c.xcore.xcomp_{side}.{half}.xcomp.c1[capacitance]" for side, half in COMP_HALVES]
+    stop = (windows[-1][1] + windows[-1][2]) * GROUP_STEP
+
+    # integ sums over the simulator's own time points, so the step is held to 10 ps as on the
+    # arrays alone; at 100 ps the groups read up to 2.5 fF low.
+    lines += [".save i(vtop_a) i(vtop_b) " + " ".join(halves), f".tran 10p {stop * 1e9:g}n"]
+    for (side, half), vector in zip(COMP_HALVES, halves):
+        lines.append(f".meas tran c_comp_{side}_{half[1:]} find {vector} at={GROUP_STEP * 1e9:g}n")
+    for group, edge, length in windows:
+        for side in "ab":
+            lines.append(f".meas tran q_{side}_{group} integ i(vtop_{side}) from={edge * GROUP_STEP * 1e9:g}n"
+                         f" to={((edge + length) * GROUP_STEP - 0.05e-9) * 1e9:g}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def capacitance_names():
+    return ([f"q_{side}_{group}" for side in "ab" for group in range(GROUPS)]
+            + [f"c_comp_{side}_{half[1:]}" for side, half in COMP_HALVES])
+
+
+def group_capacitances(values, vdd):
+    """fF of each group and side from the charges in C."""
+    groups = {}
+    for side in "ab":
+        for group in range(GROUPS):
+            charge = values[f"q_{side}_{group}"]
+            if charge <= 0:
+                raise MeasurementError(f"group {group} of array {side} took no charge ({charge:g} C)")
+            groups[side, group] = charge / vdd * 1e15
+    return groups
+
+
+def compensation_capacitances(values):
+    """fF of each plate's compensation, both halves, from each half's capacitor in F."""
+    comp = {"a": 0.0, "b": 0.0}
+    for side, half in COMP_HALVES:
+        name = f"c_comp_{side}_{half[1:]}"
+        if values[name] <= 0:
+            raise MeasurementError(f"{name} is {values[name]:g} F")
+        comp[side] += values[name] * 1e15
+    return comp
+
+
+# CORE RUNS
 
 def plate_pins(array, high_groups, moves):
     """{pin: {edge: level}} of one array's bottom-plate inputs (active low). moves maps an edge to
@@ -315,23 +365,28 @@ def quadratic_through(points):
     return q0, q1, q2
 
 
-def fit_plates(runs, groups, c_comp, leakage, vdd, period=FAST_PERIOD):
+def fit_plates(runs, groups, comp, leakage, vdd, period=FAST_PERIOD):
     """Parameters of both plates from the fast runs, each a dict of the run's settings and its
-    reads in V, and the gate's leakage (conductance nS, current nA). Returns the parameter dict
-    under the model file's names."""
+    reads in V, the groups' and each plate's compensation capacitance in fF, and the gate's
+    leakage (conductance nS, current nA). Returns the parameter dict under the model file's
+    names."""
     vref = vdd / 2
     params = {}
     conductance, current = leakage
 
     # plate A's capacitance with its mux closed, from its own node; B's is taken with the same
-    # non-switched part
+    # capacitance besides its groups and compensation
     middle = next(run for run in runs if run["name"] == "middle")
     rise = middle["top_a_step"] - middle["top_a_a0"]
     if rise <= 0:
         raise MeasurementError("plate A did not move with its groups in the middle run")
     switched = {side: sum(groups[side, group] for group in range(GROUPS)) for side in "ab"}
     totals = {"a": moved_charge(middle, groups, "a", vdd) / rise}
-    totals["b"] = totals["a"] + switched["b"] - switched["a"]
+    totals["b"] = totals["a"] + switched["b"] + comp["b"] - switched["a"] - comp["a"]
+    nonswitched = totals["a"] - switched["a"] - comp["a"]
+    if nonswitched <= 0:
+        raise MeasurementError(f"plate A's {totals['a']:.1f} fF leave {nonswitched:.1f} fF besides its groups"
+                               f" ({switched['a']:.1f} fF) and compensation ({comp['a']:.1f} fF)")
 
     for side in "ab":
         c_total = totals[side]
@@ -342,14 +397,14 @@ def fit_plates(runs, groups, c_comp, leakage, vdd, period=FAST_PERIOD):
         for run in runs:
             level = run["level"] * vdd
             held = run[f"{side}1"]
-            first = run[f"top_{side}_a0"] - vref
+            first = run[f"top_{side}_{side}0"] - vref
             segments = [((move - sample) * 1e9, level - (vref + first)), ((read - move) * 1e9, level - (vref + held))]
             charge = c_total * (held - drift(conductance, current, c_total, segments))
             charge -= moved_charge(run, groups, side, vdd)
-            fit.append((level - vref, charge - (c_total - 2 * c_comp) * (level - vref)))
+            fit.append((level - vref, charge - (c_total - 2 * comp[side]) * (level - vref)))
         q0, q1, q2 = quadratic_through(fit)
-        params.update({f"c_total_{side}": c_total, f"c_comp_{side}": c_comp,
-                       f"c_nonswitched_{side}": c_total - switched[side] - c_comp,
+        params.update({f"c_total_{side}": c_total, f"c_comp_{side}": comp[side],
+                       f"c_nonswitched_{side}": c_total - switched[side] - comp[side],
                        f"q_injection_{side}": q0, f"c_injection_{side}": q1, f"c_injection2_{side}": q2,
                        f"leak_conductance_{side}": conductance, f"leak_current_{side}": current})
         for group in range(GROUPS):
@@ -399,7 +454,22 @@ def one_decision(setup, code, level):
     return record[0][1]
 
 
-def comparator(setup):
+def rechosen_code(offset, step, code, measured):
+    """(offset, step, code) after a failed check at code, from the threshold measured there: at
+    code 0 it is the offset, and elsewhere it gives the step on the code's side."""
+    side, magnitude = divmod(code, 16)
+    if magnitude == 0:
+        offset = measured
+    else:
+        shift = (measured - offset) if side else (offset - measured)
+        if shift <= 0:
+            raise MeasurementError(f"code {code} moves the threshold from {offset * 1e3:.3f} mV to"
+                                   f" {measured * 1e3:.3f} mV, away from its side's direction")
+        step = shift / magnitude
+    return offset, step, best_code(offset, step)
+
+
+def comparator(setup, with_noise=True):
     """Offset at trim 0, trim step on the side used, the best code, delay fit and noise."""
     found = {}
     offset = trim.measure_offset(0, found, setup.vdd, setup.folder)
@@ -408,19 +478,26 @@ def comparator(setup):
     found[side + 15] = trim.measure_offset(side + 15, found, setup.vdd, setup.folder)
     step = abs(found[side + 15] - offset) / 15
     code = best_code(offset, step)
-    predicted = threshold_at(code, offset, step)
-    margin = step / 2
-    checked = one_decision(setup, code, predicted + margin) and not one_decision(setup, code, predicted - margin)
-    if not checked:
+
+    # one decision either side of the predicted threshold; a failed check measures the code's
+    # threshold, and the code is chosen and checked once more
+    for attempt in range(TRIM_CHECKS):
+        predicted = threshold_at(code, offset, step)
+        margin = step / 2
+        checked = one_decision(setup, code, predicted + margin) and not one_decision(setup, code, predicted - margin)
+        if checked or attempt == TRIM_CHECKS - 1:
+            break
         measured = trim.measure_offset(code, found, setup.vdd, setup.folder)
-        magnitude = code % 16
-        if magnitude:
-            step = abs(offset - measured) / magnitude
+        found[code] = measured
+        offset, step, code = rechosen_code(offset, step, code, measured)
+
     worst = delays(setup, offset)
     tau = (worst[0] - worst[1]) / math.log(DELAY_LEVELS[1] / DELAY_LEVELS[0])
-    return {"cmp_offset_mv": offset * 1e3, "cmp_trim_step_mv": step * 1e3, "cmp_trim_code": code,
-            "cmp_trim_checked": int(checked), "cmp_delay_t0_ns": worst[0], "cmp_delay_tau_ns": tau,
-            "cmp_noise_uv": noise(setup)}
+    params = {"cmp_offset_mv": offset * 1e3, "cmp_trim_step_mv": step * 1e3, "cmp_trim_code": code,
+              "cmp_trim_checked": int(checked), "cmp_delay_t0_ns": worst[0], "cmp_delay_tau_ns": tau}
+    if with_noise:
+        params["cmp_noise_uv"] = noise(setup)
+    return params
 
 
 def bench_text(path, setup, replacements):
@@ -494,34 +571,40 @@ def capture_setup_ns(vdd):
 
 # CHARACTERISATION
 
-def characterise(setup, log=sys.stderr):
+def characterise(setup, with_noise=True, log=sys.stderr):
+    """Every parameter of the model file; without noise, cmp_noise_uv is left out."""
     started = time.time()
-    output = run_deck(array_deck(setup), "groups", setup.folder)
-    names = [f"q_{side}_{group}" for side in "ab" for group in range(GROUPS)] + ["q_comp"]
-    groups, c_comp = group_capacitances(read_values(output, names), setup.vdd)
     output = run_deck(leakage_deck(setup), "leakage", setup.folder)
     leakage = gate_leakage(read_values(output, ["leak_low", "leak_high"]), setup.vdd)
 
     # The core runs and the comparator's chain share nothing, so up to three of them run side by
-    # side, each on one thread (signoff's start-up file sets num_threads).
+    # side, each on one thread (signoff's start-up file sets num_threads). The longest go first:
+    # the comparator's chain, the capacitances and the low run.
     reads = [f"{prefix}{name}" for name in READS for prefix in ("", "top_a_", "top_b_")]
 
     def fast_run(run):
         output = run_deck(fast_deck(setup, run), f"core_{run['name']}", setup.folder)
         return {**run, **read_values(output, reads)}
 
+    def capacitance_run():
+        values = read_values(run_deck(capacitance_deck(setup), "core_capacitances", setup.folder),
+                             capacitance_names())
+        return group_capacitances(values, setup.vdd), compensation_capacitances(values)
+
     def precise_run():
         return read_values(run_deck(precise_deck(setup), "core_precise", setup.folder), ["p0"])["p0"]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        comparator_job = pool.submit(comparator, setup)
+        comparator_job = pool.submit(comparator, setup, with_noise)
+        capacitance_job = pool.submit(capacitance_run)
         fast_jobs = [pool.submit(fast_run, run) for run in FAST_RUNS]
         precise_job = pool.submit(precise_run)
         runs = [job.result() for job in fast_jobs]
+        groups, comp = capacitance_job.result()
         held = precise_job.result()
         comparator_params = comparator_job.result()
 
-    params = fit_plates(runs, groups, c_comp, leakage, setup.vdd)
+    params = fit_plates(runs, groups, comp, leakage, setup.vdd)
     params["q_reference_b"] = fit_reference(params, held, setup.vdd)
     params.update(comparator_params)
     params["capture_setup_ns"] = capture_setup_ns(setup.vdd)
@@ -538,11 +621,16 @@ PARAMETER_ORDER = (["vdda", "vref"]
                        "leak_conductance", "leak_current")]
                    + ["q_reference_b", "cmp_offset_mv", "cmp_trim_step_mv", "cmp_trim_code", "cmp_noise_uv",
                       "cmp_delay_t0_ns", "cmp_delay_tau_ns", "capture_setup_ns"])
+UNMEASURED_NOISE = ("# cmp_noise_uv was not measured: these parameters serve the transitions driver,"
+                    " which runs with the noise off, and +noise stops on them")
 
 
 def write_params(params, path, title):
     lines = [f"# {title}", "# Written by benches/model.py from block simulations; do not edit."]
     for name in PARAMETER_ORDER:
+        if name == "cmp_noise_uv" and name not in params:
+            lines.append(UNMEASURED_NOISE)
+            continue
         value = params[name]
         lines.append(f"{name} {value:d}" if isinstance(value, int) else f"{name} {value:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -591,6 +679,25 @@ def clock_period_ns(run_deck_path):
     return 1e9 / frequency
 
 
+SPICE_SCALE = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3}
+
+
+def deck_source_ohm(run_deck_path):
+    """The run's source resistance from its last '.param rsource=', since signoff appends a row's
+    values after the deck's own."""
+    values = re.findall(r"(?im)^\.param\s+rsource\s*=\s*(\S+)", Path(run_deck_path).read_text())
+    if not values:
+        raise MeasurementError(f"{run_deck_path} sets no rsource")
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(meg|k|m)?(?:ohm)?", values[-1].strip("{}'\"").lower())
+    try:
+        value = float(match[1]) * SPICE_SCALE[match[2] or ""]
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{run_deck_path}: rsource {values[-1]!r} is not a resistance") from None
+    if not (math.isfinite(value) and value > 0):
+        raise MeasurementError(f"{run_deck_path}: rsource {values[-1]!r} is not positive")
+    return value
+
+
 def agreement(bench, folder, vdd, vddd):
     """Characterises the blocks of a whole-circuit run at its corner, on its own netlist, and
     converts the bench's known inputs with the model at trim 0, as the deck does. Returns the
@@ -600,7 +707,7 @@ def agreement(bench, folder, vdd, vddd):
     work.mkdir(exist_ok=True)
     header = work / "header.spice"
     header.write_text(corner_header(folder / "run.sp"))
-    setup = Setup(header, os.environ["SIGNOFF_NETLIST"], work, vdd, vddd)
+    setup = Setup(header, os.environ["SIGNOFF_NETLIST"], work, vdd, vddd, deck_source_ohm(folder / "run.sp"))
     params = characterise(setup)
     write_params(params, work / "model.params", f"{bench} run in {folder.name}")
     codes, residues = work / "codes.txt", work / "residues.txt"
@@ -611,18 +718,44 @@ def agreement(bench, folder, vdd, vddd):
     return codes, residues
 
 
-def main():
+def source_resistance(text):
+    """The --source value in Ohm: a finite positive number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of Ohm") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive resistance")
+    return value
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description="characterises the blocks at the run's corner and sample, and "
+                                                 "prints the model's linearity")
+    parser.add_argument("--source", type=source_resistance, default=DEFAULT_SOURCE, metavar="OHMS",
+                        help=f"resistance in series with vin in the core runs, {DEFAULT_SOURCE:g} without it")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(sys.argv[1:] if argv is None else argv)
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     setup = Setup(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
-                  float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]))
-    params = characterise(setup)
+                  float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]), arguments.source)
+
+    # Another source than the whole-circuit decks' serves the linearity rows alone, and the
+    # transitions driver runs with the noise off, so the noise estimate is left out there.
+    with_noise = arguments.source == DEFAULT_SOURCE
+    params = characterise(setup, with_noise)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    write_params(params, folder / "model.params", f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', '?')}")
-    for name in ("c_total_a", "c_total_b", "c_comp_a", "c_nonswitched_a", "c_nonswitched_b", "q_injection_a",
-                 "c_injection_a", "leak_conductance_a", "leak_current_a", "q_reference_b", "cmp_offset_mv",
-                 "cmp_trim_step_mv", "cmp_trim_code", "cmp_trim_checked", "cmp_delay_t0_ns", "cmp_delay_tau_ns",
-                 "cmp_noise_uv"):
-        print(f"{name} = {params[name]:.6g}")
+    write_params(params, folder / "model.params", f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', '?')},"
+                                                  f" source {arguments.source:g} Ohm")
+    for name in ("c_total_a", "c_total_b", "c_comp_a", "c_comp_b", "c_nonswitched_a", "c_nonswitched_b",
+                 "q_injection_a", "c_injection_a", "leak_conductance_a", "leak_current_a", "q_reference_b",
+                 "cmp_offset_mv", "cmp_trim_step_mv", "cmp_trim_code", "cmp_trim_checked", "cmp_delay_t0_ns",
+                 "cmp_delay_tau_ns", "cmp_noise_uv"):
+        if name != "cmp_noise_uv" or with_noise:
+            print(f"{name} = {params[name]:.6g}")
     run_model("lavra_transitions_tb.vvp", [f"+params={folder / 'model.params'}", f"+out={folder / 'transitions.txt'}"],
               folder)
     import linearity

@@ -10,7 +10,8 @@ vvss vss 0 0
 
 * INPUT, REFERENCE, CLOCK AND PINS
 .include ../build/stimulus/modes.inc
-rvin vin_src vin 1k
+.param rsource=1k
+rvin vin_src vin {rsource}
 vvref vref_src 0 pwl(0 0 {t_ramp} {vdd/2})
 rvref vref_src vref 1k
 rclk clk_src clk 50

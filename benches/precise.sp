@@ -12,7 +12,8 @@ vvss vss 0 0
 
 * INPUT, REFERENCE, CLOCK AND PINS
 .include ../build/stimulus/precise.inc
-rvin vin_src vin 1k
+.param rsource=1k
+rvin vin_src vin {rsource}
 vvref vref_src 0 pwl(0 0 {t_ramp} {vdd/2})
 rvref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vddd} {tck/2} 30p 30p {tck/2-30p} {tck})

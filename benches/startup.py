@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from codes import BadInput, analog_error, ideal_code, read_codes  # noqa: E402
+from codes import BITS, BadInput, ideal_code, last_threshold, read_codes  # noqa: E402
 
 
 def read_values(text, names):
@@ -23,8 +23,16 @@ def read_values(text, names):
     return values
 
 
+def plate_error(mode, fraction, code, delta, vdd):
+    """Comparator input before the last decision less vin minus its ideal threshold, in LSB of the
+    mode. The bench has no characterisation, so the comparator input is left as the plate carries
+    it, and an ideal plate reads about 0.09 of vin minus the threshold. This is not the
+    input-referred analog error of the fast and precise benches."""
+    return (delta - (fraction - last_threshold(mode, code)) * vdd) / (vdd / 2 ** BITS[mode])
+
+
 def first_errors(values, codes, vdd):
-    """(code error, analog error) of the first code logged, in LSB of the mode."""
+    """(code error, plate error) of the first code logged, in LSB of the mode."""
     mode = "precise" if values["precise_mode"] > 0.5 else "fast"
     fraction = values["first_fraction"]
     if not 0.0 <= fraction <= 1.0:
@@ -35,7 +43,7 @@ def first_errors(values, codes, vdd):
     if logged_mode != mode or half != 0:
         return 2 ** (8 if mode == "precise" else 7), math.inf
     return (abs(code - ideal_code(mode, fraction)),
-            analog_error(mode, fraction, code, values["residue_0"], vdd))
+            plate_error(mode, fraction, code, values["residue_0"], vdd))
 
 
 def main():
@@ -47,15 +55,15 @@ def main():
         with open(os.path.join(folder, "run.log")) as handle:
             values = read_values(handle.read(), ("first_fraction", "precise_mode", "residue_0"))
         codes = read_codes(os.path.join(folder, "codes.txt"))
-        code_error, analog = first_errors(values, codes, vdd)
+        code_error, plate = first_errors(values, codes, vdd)
     except (OSError, BadInput, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if codes:
         print(f"first code {codes[0][1]}, ideal {ideal_code('precise' if values['precise_mode'] > 0.5 else 'fast', values['first_fraction'])}")
     print(f"code_error_lsb = {code_error}")
-    if math.isfinite(analog):
-        print(f"analog_error_lsb = {abs(analog):.4f}")
+    if math.isfinite(plate):
+        print(f"plate_error_lsb = {abs(plate):.4f}")
     return 0
 
 

@@ -5,7 +5,7 @@
 
 * INPUT GATES
 * The cell's default size is the input gate's (plate on pin b).
-xgate_a vin top_a sample_a vdda vss lavra_tgate  $ input gate of A: 3 kOhm at slow_cold from 0 to vdda (gate bench)
+xgate_a vin top_a sample_a vdda vss lavra_tgate  $ input gate of A: at most 3.9 kOhm at slow_cold from 0 to vdda (gate bench)
 xgate_b vin top_b sample_b vdda vss lavra_tgate  $ input gate of B, same as xgate_a
 
 * GAIN COMPENSATION
@@ -20,8 +20,12 @@ xgate_b vin top_b sample_b vdda vss lavra_tgate  $ input gate of B, same as xgat
 * opposite rails, so the charge of the plate-side wiring cancels instead of
 * adding an offset. The hold switches close only after the tracking switches
 * have opened (two buffer delays, then the NOR).
-xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp  $ gain compensation of plate A, about 4.8 units in two halves
-xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp  $ gain compensation of plate B, same as xcomp_a
+* Each plate has its own size, since plate B carries about 0.2 unit more
+* sampled charge than plate A, and both are centred on the spread of the
+* sampled charge over tt, slow_cold and fast_hot with 50 Ohm and 1 kOhm
+* sources (design notes, Accuracy).
+xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp side=3.49u  $ gain compensation of plate A, about 3.7 units in two halves
+xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp side=3.585u  $ gain compensation of plate B, about 3.9 units
 
 * ARRAYS
 * Both arrays and their 28 drivers.
@@ -83,9 +87,9 @@ cw_mux_b mux_b_on vss 2f  $ enable route to the mux gate
 cw_reset reset_on vss 2f  $ enable route to the reset gate
 .ends lavra_core
 
-.subckt lavra_core_comp vin top sample vdda vddd vss
-xlow vin top sample sample_n hold hold_n vdda vss vss vdda lavra_core_comp_half  $ half on the low rail while tracking
-xhigh vin top sample sample_n hold hold_n vdda vss vdda vss lavra_core_comp_half  $ half on the high rail while tracking, cancels xlow's wiring charge
+.subckt lavra_core_comp vin top sample vdda vddd vss side=3.49u
+xlow vin top sample sample_n hold hold_n vdda vss vss vdda lavra_core_comp_half side={side}  $ half on the low rail while tracking
+xhigh vin top sample sample_n hold hold_n vdda vss vdda vss lavra_core_comp_half side={side}  $ half on the high rail while tracking, cancels xlow's wiring charge
 xdelay_1 sample_d1 sample vddd vss sg13g2_buf_1  $ kit cell, first of two delays: hold waits for tracking to open
 xdelay_2 sample_d2 sample_d1 vddd vss sg13g2_buf_1  $ kit cell, second delay
 xhold hold sample sample_d2 vddd vss sg13g2_nor2_1  $ kit cell, hold is high only when sample and its delayed copy are both low
@@ -93,14 +97,14 @@ xhold_n hold_n hold vddd vss sg13g2_inv_1  $ kit cell, inverted hold for the PMO
 xsample_n sample_n sample vddd vss sg13g2_inv_1  $ kit cell, inverted sample for the PMOS
 .ends lavra_core_comp
 
-.subckt lavra_core_comp_half vin top sample sample_n hold hold_n vdda vss near_rail far_rail
+.subckt lavra_core_comp_half vin top sample sample_n hold hold_n vdda vss near_rail far_rail side=3.49u
 xtrack_near_n near sample near_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 17 fF to its rail well within a cycle
 xtrack_near_p near sample_n near_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice the NMOS for equal edges
 xtrack_far far vin sample vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ follows vin within the 35 ns of tracking
-xhold_near near top hold vdda vss lavra_tgate wn=1u wp=1u l=0.13u  $ equal widths, so the channel charge it takes from the plate at mid-rail nearly cancels
+xhold_near near top hold vdda vss lavra_tgate wn=1u wp=1u l=0.2u  $ equal widths, so the channel charge it takes from the plate at mid-rail nearly cancels; 0.2 um conducts at mid-rail at slow_cold (25 kOhm)
 xhold_far_n far hold far_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ takes the far side to its rail, sized as xtrack_near_n
 xhold_far_p far hold_n far_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice the NMOS for equal edges
-xcomp near far cap_cmim w=3.9u l=3.9u  $ about 2.4 units, sized on the extracted arrays for the flattest transfer at tt
+xcomp near far cap_cmim w={side} l={side}  $ side from the plate
 cw_near near vss 1f  $ local route to the hold switch
 cw_far far vss 1f  $ local route to the tracking switch
 .ends lavra_core_comp_half

@@ -7,7 +7,7 @@ the benches that have no row but decide a size. Every figure names the run that 
 Input gate and arrays
 ---------------------
 
-The input gate is a transmission gate of two-finger devices, 7 um NMOS and 11 um PMOS at 0.2 um. At
+The input gate was first a transmission gate of two-finger devices, 7 um NMOS and 11 um PMOS at 0.2 um. At
 slow_cold both devices sit near threshold at mid-rail, and the kit's threshold falls with length, so
 0.2 um reaches 3 kOhm there with the least gate area. The figures below are from
 ``signoff sim signoff/lavra.toml gate --corner C`` (crossings with ``--at temp=T``), with the plate
@@ -59,7 +59,49 @@ loaded as in precise mode.
      - -2.62, +3.62
      - 0.196
 
-R_on and tracking (0.09 mV after 35 ns) meet their budgets. The injection residue (2.0 to 3.8 mV
+The gate was cut to 5 um NMOS and 8 um PMOS for the gain's spread (Gain over the corners and the
+source). The same bench on the 5/8 um gate (``make gate`` on a copy of this commit's circuit,
+2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R_on max, Ohm (at V)
+     - R_on at 0, mid, top
+     - Injection at 0, mid, top, mV
+     - Linear part, units
+     - Residue at 0, top, mV
+     - Leakage, mV
+     - Tracking, mV
+   * - tt
+     - 1035 (0.70)
+     - 162, 785, 397
+     - -3.58, +0.56, +5.67
+     - 0.99
+     - +1.96, -2.72
+     - 0.065
+     - 0.001
+   * - slow_cold
+     - 3912 (0.585)
+     - 182, 2957, 481
+     - -2.26, +0.58, +3.76
+     - 0.71
+     - +3.28, -4.63
+     - 0.010
+     - 0.52
+   * - fast_hot
+     - 556 (0.88)
+     - 176, 422, 341
+     - -5.12, +0.53, +8.18
+     - 1.29
+     - +0.42, -0.21
+     - 4.64
+     - 0.031
+
+The residue columns assume the landed termination and compensation, so they no longer describe the
+converter's ends; the budget in Accuracy does. For the 7/11 um gate below, R_on and tracking (0.09 mV
+after 35 ns) meet their budgets. The injection residue (2.0 to 3.8 mV
 against 0.84 mV) and the leakage at fast_hot (7.0 mV against 0.2 mV) do not, and stand in
 ``signoff/pending``.
 
@@ -307,6 +349,333 @@ part of A's injection.
   change the first precise sample follows a full frame (160 ns, 5.7 time constants at slow_cold), so
   up to 0.4 precise LSB of B's last fast sample can remain there. ``modes_typical`` runs at tt only and
   does not see this.
+
+Gain over the corners and the source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From here on the analog error is referred to the input: the comparator input before the last
+decision is divided by the plate's sampled-to-total capacitance a, (c_total - 2 c_comp +
+c_injection) / c_total from the run's own characterisation (0.91 at every corner), before vin minus
+the threshold is taken off. Read on the plate, an ideal attenuated plate read up to 0.05 LSB and a
+real error read at 0.91 of its size. At tt the fast bench's largest error went from 0.19 to 0.26 LSB
+on the landed circuit with the new metric.
+
+**Error budget.** ``make budget`` characterises the model at the nominal sample at tt, slow_cold,
+fast_hot and the crossings ss 1.08 V 85 C and ff 1.08 V 85 C, with the decks' 1 kOhm source and with
+50 Ohm (bench ``model_50ohm``), and ``scripts/budget.py`` removes one cause at a time from each
+parameter file and runs the model again. The linear excess is the plate's sampled charge per volt
+less 128 units; the 0.5-unit termination is why the target is 128 and not the 127.5 that switch.
+The worst fast transition of the landed circuit (``make budget``, 2026-12-24, before the change below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, source
+     - Excess a, b (units)
+     - Worst transition, LSB
+     - Gain part
+     - Curvature part
+     - Leakage part
+   * - tt, 1 kOhm
+     - -0.25, +0.09
+     - -0.30 (a, T1)
+     - -0.13
+     - -0.16
+     - +0.00
+   * - tt, 50 Ohm
+     - -0.44, -0.42
+     - -0.42 (a, T1)
+     - -0.22
+     - -0.15
+     - +0.00
+   * - slow_cold, 1 kOhm
+     - -0.82, -0.60
+     - -0.64 (a, T1)
+     - -0.41
+     - -0.25
+     - +0.00
+   * - slow_cold, 50 Ohm
+     - -0.96, -0.95
+     - -0.78 (a, T1)
+     - -0.48
+     - -0.30
+     - +0.00
+   * - fast_hot, 1 kOhm
+     - +0.39, +0.89
+     - -0.57 (b, T126)
+     - -0.42
+     - -0.18
+     - +0.00
+   * - fast_hot, 50 Ohm
+     - +0.11, +0.14
+     - -0.26 (b, T126)
+     - -0.07
+     - -0.09
+     - +0.00
+   * - ss 1.08 V 85 C, 1 kOhm
+     - -0.83, -0.61
+     - -0.54 (a, T1)
+     - -0.41
+     - -0.08
+     - +0.00
+   * - ss 1.08 V 85 C, 50 Ohm
+     - -0.96, -0.95
+     - -0.64 (a, T1)
+     - -0.48
+     - -0.10
+     - +0.00
+   * - ff 1.08 V 85 C, 1 kOhm
+     - +0.31, +0.70
+     - -0.46 (b, T126)
+     - -0.34
+     - -0.22
+     - +0.00
+   * - ff 1.08 V 85 C, 50 Ohm
+     - +0.08, +0.10
+     - -0.24 (b, T126)
+     - -0.05
+     - -0.19
+     - +0.00
+
+The same with the design kept below (``make budget`` on a copy of this commit's circuit, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, source
+     - Excess a, b (units)
+     - Worst transition, LSB
+     - Gain part
+     - Curvature part
+     - Leakage part
+   * - tt, 1 kOhm
+     - +0.05, +0.07
+     - -0.10 (a, T126)
+     - -0.02
+     - -0.12
+     - +0.00
+   * - tt, 50 Ohm
+     - -0.08, -0.26
+     - -0.26 (b, T1)
+     - -0.13
+     - -0.11
+     - +0.00
+   * - slow_cold, 1 kOhm
+     - -0.39, -0.46
+     - -0.37 (a, T1)
+     - -0.20
+     - -0.21
+     - +0.00
+   * - slow_cold, 50 Ohm
+     - -0.47, -0.67
+     - -0.54 (b, T1)
+     - -0.34
+     - -0.24
+     - +0.00
+   * - fast_hot, 1 kOhm
+     - +0.60, +0.72
+     - -0.43 (b, T126)
+     - -0.35
+     - -0.13
+     - +0.00
+   * - fast_hot, 50 Ohm
+     - +0.40, +0.22
+     - -0.31 (a, T126)
+     - -0.19
+     - -0.07
+     - +0.00
+   * - ss 1.08 V 85 C, 1 kOhm
+     - -0.43, -0.50
+     - -0.29 (b, T1)
+     - -0.25
+     - -0.02
+     - +0.00
+   * - ss 1.08 V 85 C, 50 Ohm
+     - -0.52, -0.72
+     - -0.45 (b, T1)
+     - -0.36
+     - -0.06
+     - +0.00
+   * - ff 1.08 V 85 C, 1 kOhm
+     - +0.55, +0.59
+     - -0.36 (a, T126)
+     - -0.26
+     - -0.18
+     - -0.00
+   * - ff 1.08 V 85 C, 50 Ohm
+     - +0.39, +0.20
+     - -0.31 (a, T126)
+     - -0.19
+     - -0.17
+     - -0.00
+
+The comparator's residual offset after trim is 0.01 to 0.04 LSB and what is left with every cause
+removed is at most 0.095 LSB. The compensation charge that the first decisions miss at slow_cold
+(G2) is not in this budget, since the model reads the plate at the last decision; it only bears on
+decisions near mid-scale and is covered by the transistor runs below. The spread over mismatch
+samples comes from a whole ``signoff run`` (``python3 scripts/budget.py --samples
+build/signoff/lavra``) and is given under Linearity.
+
+Two terms set the row. The linear excess moves by about 1.2 units between slow_cold and fast_hot
+on each plate, and by up to 0.35 unit more between 50 Ohm and 1 kOhm at slow_cold. The curvature
+bends both ends by 0.13 to 0.30 LSB. The excess moves because the plate's non-switched part (the
+input gate's diffusion and channel charge, the muxes' diffusion and the routing, 47.8 to 50.9 fF on
+plate A) is MOS capacitance and wiring, which grows by 6% from slow_cold to fast_hot, while the
+MIM unit and the MIM compensation shrink by 17% (11.14 to 9.27 fF). The part of it that is channel
+charge is the largest mover. Its linear part goes from 1.07 to 1.95 units on the landed gate (gate
+bench), because the share of the channel that reaches the plate grows with the corner's speed and
+falls with a lower source impedance. A compensation of the same kind as the excess would follow it
+(MOS gate capacitance moves by 4% between the kit's ss and ff, the way the excess does), but a MOS
+capacitor sampled in reverse crosses its threshold inside the input range and bends the transfer
+far more than it straightens it.
+
+**Candidates screened.** Each was run through the model's characterisation at the nominal sample at
+the three corners on a copy of the project (``signoff sim ... model --samples 0``, 2026-12-24, the
+characterisation before its G6 repairs, not kept); the model's fast INL in LSB, then the largest
+error over both plates and all transitions after the compensation of each plate is re-centred on
+the same parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - tt
+     - slow_cold
+     - fast_hot
+     - Re-centred
+   * - Landed: gate 7/11 um, compensation halves 3.9 um
+     - 0.298
+     - 0.641
+     - 0.603
+     - 0.45
+   * - Hold switch at 0.2 um (G2)
+     - 0.304
+     - 0.643
+     - 0.611
+     - same as landed
+   * - Gate 5/8 um
+     - 0.534
+     - 0.888
+     - 0.212
+     - 0.42
+   * - Gate 6/8 um
+     - 0.389
+     - 0.765
+     - 0.282
+     - not run
+   * - Gate 6/6 um (less curvature)
+     - 0.651
+     - 0.793
+     - 0.414
+     - 0.41
+   * - Gate 5/8 um, gate inverter 2/4 um (less NMOS to PMOS skew)
+     - 0.527
+     - 0.890
+     - failed
+     - not run
+   * - Far-side tracking switch 1.75/2.75 um at 0.2 um
+     - 0.351
+     - 0.617
+     - 0.912
+     - not run
+   * - Far-side tracking switch 3.5/5.5 um at 0.2 um
+     - 0.474
+     - 0.550
+     - 1.173
+     - not run
+   * - Gate 5/8 um, each plate re-centred (3.49 and 3.585 um), hold switch 0.2 um: kept
+     - 0.156
+     - 0.373
+     - 0.461
+     - 0.36 (0.45 with 50 Ohm)
+   * - As kept, with a PMOS junction of 4 um2 on the high halves
+     - 0.237
+     - 0.529
+     - 0.288
+     - 0.41
+
+- An NMOS at 0.13 um in the input gate leaks a third as much at fast_hot (7 against 21 nA for 5 um,
+  DC run), but its higher threshold gave 6 kOhm at mid-rail at slow_cold (gate bench), so it was not
+  run further.
+- The skew between the gate's NMOS and PMOS turn-off is not what moves the channel charge's share: a
+  gate inverter four times stronger changed the excess by less than 0.07 unit.
+- Larger far-side tracking switches were meant to put a reversed copy of the gate's injection into
+  the compensation, since the far node's injection is sampled with the compensation's sign. They did
+  the opposite: the far switches open at the sampling instant and kick vin through the closing input
+  gate, and the near node is already isolated, so only the kick reached the plate.
+- Dummy switches on the plate were not tried again. A dummy takes its channel charge from the plate
+  at the plate's voltage at each decision, which is vref, so it only shifts the offset and leaves the
+  gain term where it was.
+- A junction on the high halves, whose curvature opposes the plate's, took 0.01 to 0.05 LSB off the
+  ends but scales with the corner as the MIM does, so it was not kept. The kit's antenna diodes carry
+  no process corner at all, so a compensation built on them would follow the excess in simulation
+  only; it was not used.
+
+**Attempts on transistors.** Each was built and run with ``signoff sim signoff/lavra.toml fast|precise
+--corner C`` at the three corners on copies of the project (2026-12-24, not kept). Largest analog
+error, input-referred, at 200 MHz and 100 MHz with 1 kOhm (code errors all within 1 LSB unless
+marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Fast tt
+     - Fast slow_cold
+     - Fast fast_hot
+     - Precise tt
+     - Precise slow_cold
+     - Precise fast_hot
+   * - 1: gate 7/11 um, each plate's compensation re-centred (3.77 and 3.94 um), hold switch 0.2 um
+     - 0.17
+     - 0.44
+     - 0.52
+     - 0.44
+     - 0.53
+     - 1.48
+   * - 2: as 1 with the gate cut to 5/8 um and the compensation to 3.49 and 3.585 um (kept)
+     - 0.10
+     - 0.33
+     - 0.38
+     - 0.41
+     - 0.45
+     - 1.34
+   * - 3: as 2 with a 1.14 um MIM from each low half's plate side to vss, to centre the offset
+     - 0.20
+     - 0.34
+     - 0.48
+     - 0.61
+     - 0.49
+     - 1.55, code error 2
+
+The third attempt followed the model, which put both ends of the transfer 0.1 LSB low at every
+corner; on transistors it moved the precise transfer the wrong way at tt and fast_hot and broke
+``precise_codes``, so it was taken out again. The second is the design now. Its fast analog error
+meets the row at every corner, and its precise analog error at fast_hot does not: there the precise
+transfer sits 0.58 LSB low at mid-scale and is about 0.8 LSB too steep towards each end, which is the
+fast excess of about 0.6 unit doubled in precise LSB with the off gate's leakage during the longer
+conversion; the model shows the same shape within 0.31 LSB. With mismatch the model's ``fast_inl``
+is 0.28 to 0.71 LSB at slow_cold and 0.41 to 0.52 at fast_hot over 8 samples (``signoff sim ... model
+--samples 8``, on a copy of this commit's circuit), against 0.52 to 0.87 and 0.53 to 0.67 before.
+
+**Source impedance.** The decks take the source resistance as ``rsource`` (1 kOhm by default;
+``--at rsource=50``). The kept design with a 50 Ohm source (``signoff sim ... --at rsource=50``, the
+same day, on a copy) converts every known input within 1 LSB in both modes at every corner, with
+the largest analog error 0.17, 0.40 and 0.24 fast LSB at tt, slow_cold and fast_hot, and 0.24, 0.93
+and 0.88 precise LSB.
+A 50 Ohm source takes less of the gate's channel charge onto the plate, so the transfer is flatter at
+every corner: slow_cold moves away from the ideal and fast_hot towards it. The model's row
+``fast_inl_50ohm`` characterises the model with 50 Ohm and reads 0.26, 0.54 and 0.35 LSB at the
+nominal sample, so it is missed at slow_cold. The code rows and the fast analog error hold for both
+sources; the model's INL rows and the precise analog error do not, as listed in ``signoff/pending``.
+Sources between 50 Ohm and 1 kOhm were not run.
+
+**Leakage (G4).** The 5/8 um gate leaks 4.6 mV over a conversion at fast_hot against 7.0 mV for the
+7/11 um gate (gate bench, Input gate and arrays). A T-switch, two gates in series with their middle node held at vref while off, was analysed
+and not built: the plate-side gate still sees the plate's distance from vref, which is the whole
+input range at the first decisions, and the subthreshold current is already saturated above about
+0.1 V, so it would take off about half the leakage, at the cost of 1.5 times the on-resistance or
+twice the channel charge on the plate, and a break-before-make clamp on vref.
 
 Real-number model
 -----------------

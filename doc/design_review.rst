@@ -2,7 +2,10 @@ Design review
 =============
 
 Two readings of the plan found the faults below by hand calculation: R1 to R11 before design work, and
-S1 to S3 later. The change made for S3 has not yet had a reading of its own. F1 to F3 came from runs of
+S1 to S3 later. The change made for S3 has not yet had a reading of its own. G1 to G6 came from runs of
+the landed circuit on a clean clone; the input-path change that answers them resizes the input gate,
+the compensation and its hold switch and adds no block, and had one fresh reading of its own, whose
+findings H1 to H3 follow G6. F1 to F3 came from runs of
 the built circuit on a clean clone, and their figures are from those runs. Every other figure in a
 failing case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
 *serious* where a row of the specification fails without the fix, and *minor* otherwise.
@@ -142,3 +145,80 @@ failing case below is a hand estimate, not a simulation, unless the last column 
        arrays. The spread of the gain over the corners remains.
      - Own rows ``fast_analog_error`` and ``precise_analog_error`` (0.5 LSB, every corner), which the
        ``fast`` and ``precise`` benches print from the comparator input before each last decision.
+   * - G1
+     - ``fast_inl`` 0.87 LSB at slow_cold and 0.67 at fast_hot on the landed commit; inputs the project
+       had never used converted within 1 LSB, but with analog errors up to 0.53 fast and 1.10 precise
+       LSB at fast_hot. The transfer was too steep at fast_hot and too flat at slow_cold.
+     - serious
+     - An error budget (``make budget``) shows two terms: the linear excess of the sampled charge,
+       which moves by about 1.2 units between slow_cold and fast_hot because the plate's non-switched
+       part is MOS capacitance and channel charge while the units and the compensation are MIM, and
+       the curvature, 0.13 to 0.30 LSB at the ends. The input gate was cut to 5/8 um and each plate's
+       compensation re-centred on both corners and both sources. Three attempts are recorded; the
+       fast analog error is now met at every corner, ``fast_inl`` and the precise analog error are
+       not, and stay in ``signoff/pending`` with their figures.
+     - ``make budget``; rows ``fast_inl``, ``fast_analog_error``, ``precise_analog_error``; design
+       notes, "Gain over the corners and the source".
+   * - G2
+     - The compensation's hold switch at 0.13 um measured about 100 kOhm at vref at slow_cold, so
+       the first decisions saw only part of the compensation.
+     - serious
+     - The hold switch is 1/1 um at 0.2 um (about 25 kOhm). The model reads the plate at the last
+       decision and did not move (0.643 against 0.641 LSB at slow_cold); the effect is on decisions
+       near mid-scale, which the transistor runs cover.
+     - ``fast_codes``, ``fast_analog_error`` at every corner.
+   * - G3
+     - A 50 Ohm source in place of 1 kOhm moved the fast analog error from 0.62 to 0.71 LSB at
+       slow_cold and from 0.51 to 0.26 at fast_hot: only 1 kOhm was characterised.
+     - serious
+     - The decks take ``rsource``; the kept design was run at 50 Ohm at every corner outside CI, and
+       the model bench ``model_50ohm`` characterises with 50 Ohm at the nominal sample of every corner
+       for its own row. The compensation is centred on both sources.
+     - Row ``fast_inl_50ohm``; design notes, "Gain over the corners and the source".
+   * - G4
+     - The off input gate leaked 7.0 mV over a conversion at fast_hot, most of the precise error there.
+     - serious
+     - The 5/8 um gate leaks about 30% less. A T-switch was analysed and not built (design notes):
+       the plate-side gate still sees the plate's whole distance from vref at the first decisions, and
+       the subthreshold current saturates above about 0.1 V. The remaining leakage stays listed.
+     - Gate bench (``make gate``); ``signoff/pending`` row ``gate_leakage_fast_hot``.
+   * - G5
+     - The analog error compared the comparator input, in plate volts, with vin minus the threshold in
+       input volts, so a real error read at about 0.91 of its size.
+     - minor
+     - The error is referred to the input with the plate's sampled-to-total capacitance from the run's
+       own characterisation, never from a fit to the codes.
+     - ``tests/test_codes.py`` (a = 0.91, 0.30 LSB on both sides of a threshold, an ideal attenuated
+       plate, swapped signs, a missing or garbled a).
+   * - G6
+     - The model's characterisation took the compensation from a stand-alone capacitor with its own
+       mismatch draw, bisected both fast halves on one shared input, started plate B's leakage before B
+       sampled, and kept a trim code whose check had failed.
+     - minor
+     - The capacitances are read on the core itself, with every core deck drawing the same mismatch;
+       the halves are bisected one after the other; B's leakage starts from its own held plate; a failed
+       check re-chooses the code from the measured threshold and checks it once more.
+     - ``tests/test_model.py``; rows ``fast_dnl``, ``fast_inl``, ``precise_dnl``.
+   * - H1
+     - The kept design's fast INL with a 50 Ohm source is 0.54 LSB at slow_cold at the nominal sample,
+       and the draft notes said the rows held from 50 Ohm to 1 kOhm.
+     - serious
+     - No size of one compensation centres both sources at slow_cold and fast_hot (design notes). The
+       row ``fast_inl_50ohm`` stands in ``signoff/pending`` with its figure and the notes say which rows
+       hold for which source.
+     - Row ``fast_inl_50ohm``.
+   * - H2
+     - The precise analog error at fast_hot is 1.34 LSB, so an input placed on the worst transition
+       would give a code error of 2, although the 8 known inputs stay within 1.
+     - minor
+     - Listed with its figure in ``signoff/pending`` (``precise_analog_error``); the cause is the
+       same gain spread, doubled in precise LSB, and the precise offset at fast_hot.
+     - Row ``precise_analog_error``.
+   * - H3
+     - Slow_cold, 1 kOhm source, input ramp of 1.08 V/us: the plate lags by 6.8 ns at 0.585 V and by
+       1.85 ns at 0.1 V, 0.63 fast LSB apart; the 3.9 kOhm worst on-resistance adds about 1.3 ns. No row
+       uses a moving input.
+     - minor
+     - The datasheet states the input slew that keeps this under 0.1 LSB (about 0.17 V/us at
+       slow_cold with 1 kOhm). The reading's own run, not kept.
+     - None; a moving-input bench is not built.

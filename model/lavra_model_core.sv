@@ -38,6 +38,13 @@ module lavra_model_core (
             noise_state = 32'h9e37_79b9;
     end
 
+    // A characterisation for the transitions alone leaves the noise out of the file.
+    initial begin
+        wait (params.loaded === 1'b1);
+        if (noise_on && !params.noise_measured)
+            $fatal(1, "lavra_model: +noise is given, but %s has no cmp_noise_uv", params.path);
+    end
+
     function automatic real uniform();
         noise_state = noise_state ^ (noise_state << 13);
         noise_state = noise_state ^ (noise_state >> 17);

@@ -31,7 +31,8 @@ module lavra_model_params;
     /* verilator lint_off UNUSEDSIGNAL */
     int  cmp_trim_code;                   // trim[4:0], read by the drivers alone
     /* verilator lint_on UNUSEDSIGNAL */
-    real cmp_noise_uv;                    // uV rms
+    real cmp_noise_uv;                    // uV rms, 0 when the file leaves it out
+    bit  noise_measured;                  // the file gives cmp_noise_uv
     real cmp_delay_t0_ns;                 // ns
     real cmp_delay_tau_ns;                // ns
     real capture_setup_ns;                // ns
@@ -96,6 +97,13 @@ module lavra_model_params;
             end
         $fatal(1, "lavra_model: %s has no %s", path, name);
         return 0.0;
+    endfunction
+
+    function automatic bit given(input string name);
+        foreach (names[i])
+            if (names[i] == name)
+                return 1'b1;
+        return 1'b0;
     endfunction
 
     task automatic read_file();
@@ -197,7 +205,8 @@ module lavra_model_params;
         cmp_offset_mv      = take("cmp_offset_mv");
         cmp_trim_step_mv   = take("cmp_trim_step_mv");
         trim_code          = take("cmp_trim_code");
-        cmp_noise_uv       = take("cmp_noise_uv");
+        noise_measured     = given("cmp_noise_uv");
+        cmp_noise_uv       = noise_measured ? take("cmp_noise_uv") : 0.0;
         cmp_delay_t0_ns    = take("cmp_delay_t0_ns");
         cmp_delay_tau_ns   = take("cmp_delay_tau_ns");
         capture_setup_ns   = take("capture_setup_ns");

@@ -64,7 +64,8 @@ module lavra_transitions_tb;
 
     // CONVERSION
     // vin moves while the half tracks and the other half holds, so no sampling instant comes between
-    // the move and the half's own sample; the code is the half's first after that sample.
+    // the move and the half's own sample, and it holds until the half's code; the code is the
+    // half's first after that sample.
     task automatic convert(input bit which, input real level, output int result);
         real held;
         if (which)
@@ -147,7 +148,7 @@ module lavra_transitions_tb;
     endtask
 
     // WATCHDOG
-    // The nominal run ends after 0.8 ms.
+    // The nominal run ends after 0.9 ms.
     initial begin
         #10_000_000;
         $fatal(1, "no result after 10 ms of simulated time");
@@ -175,12 +176,11 @@ module lavra_transitions_tb;
         if (out == 0)
             $fatal(1, "cannot write %s", out_path);
 
-        // fast mode, both halves side by side
+        // fast mode, one half after the other: a half's off input gate leaks toward vin while
+        // it converts, so vin must stay at that half's own level until its code
         restart(1'b0);
-        fork
-            search(1'b0, 7, 2'd0);
-            search(1'b1, 7, 2'd1);
-        join
+        search(1'b0, 7, 2'd0);
+        search(1'b1, 7, 2'd1);
 
         // precise mode
         restart(1'b1);

@@ -1,5 +1,5 @@
+import argparse
 import json
-import sys
 import tomllib
 from pathlib import Path
 
@@ -40,7 +40,7 @@ def table(header, entries):
     return "\n".join([header] + lines(entries)) + "\n"
 
 
-def main(target):
+def main(target, names=BENCHES):
     project = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads(Path(project["include"]).read_text())
 
@@ -54,10 +54,11 @@ def main(target):
 
     # ROWS OF THESE BENCHES
     rows = [row for row in limits.get("spec", []) + project.get("spec", [])
-            if row["figure"].split(".")[0] in BENCHES]
-    benches = [bench for bench in project["bench"] if bench["name"] in BENCHES]
-    if len(benches) != len(BENCHES):
-        raise SystemExit(f"crossings: {CONFIG} lacks a bench of {', '.join(BENCHES)}")
+            if row["figure"].split(".")[0] in names]
+    benches = [bench for bench in project["bench"] if bench["name"] in names]
+    lacking = [name for name in names if name not in {bench["name"] for bench in benches}]
+    if lacking:
+        raise SystemExit(f"crossings: {CONFIG} has no bench {', '.join(lacking)}")
 
     parts = ["\n".join(lines({"kind": limits["kind"], "kit": limits["kit"]})) + "\n",
              table("[models]", limits["models"]),
@@ -71,4 +72,9 @@ def main(target):
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/crossings/crossings.toml"))
+    parser = argparse.ArgumentParser(description="writes a configuration with the crossings as extra corners")
+    parser.add_argument("target", nargs="?", type=Path, default=Path("build/crossings/crossings.toml"))
+    parser.add_argument("--bench", action="append", metavar="NAME",
+                        help=f"a bench to carry, in place of {', '.join(BENCHES)}; give it once for each")
+    arguments = parser.parse_args()
+    main(arguments.target, tuple(arguments.bench) if arguments.bench else BENCHES)

@@ -124,32 +124,73 @@ if __name__ == "__main__":
     unittest.main()
 
 
+# plate A carries 0.91 of the input and plate B 0.8
+PARAMS = {"c_total_a": 1000.0, "c_comp_a": 50.0, "c_injection_a": 10.0,
+          "c_total_b": 1100.0, "c_comp_b": 110.0, "c_injection_b": 0.0}
+FAST_LSB = 1.2 / 128
+
+
 class AnalogError(unittest.TestCase):
-    def test_known_answers(self):
+    def test_known_answers_at_unit_gain(self):
         # fast code 64 decides its last bit at 65/128 of vdda, 9.375 mV above vin = vdda/2
-        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 64, -9.375e-3, 1.2), 0.0)
-        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 65, -9.375e-3, 1.2), 0.0)
-        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 64, -4.6875e-3, 1.2), 0.5)
-        self.assertAlmostEqual(codes.analog_error("precise", 0.5, 128, 0.0, 1.2), 1.0)
-        self.assertAlmostEqual(codes.analog_error("precise", 0.5, 128, -9.375e-3, 1.2), -1.0)
+        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 64, -9.375e-3, 1.2, 1.0), 0.0)
+        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 65, -9.375e-3, 1.2, 1.0), 0.0)
+        self.assertAlmostEqual(codes.analog_error("fast", 0.5, 64, -4.6875e-3, 1.2, 1.0), 0.5)
+        self.assertAlmostEqual(codes.analog_error("precise", 0.5, 128, 0.0, 1.2, 1.0), 1.0)
+        self.assertAlmostEqual(codes.analog_error("precise", 0.5, 128, -9.375e-3, 1.2, 1.0), -1.0)
+
+    def test_input_referred_on_both_sides_of_the_threshold(self):
+        gain = codes.plate_gain(PARAMS, "a")
+        self.assertAlmostEqual(gain, 0.91, places=12)
+        # the last decision of codes 64 and 65 sits at 65/128; vin 0.45 LSB below decides 0, above 1
+        for code, distance in ((64, -0.45), (65, 0.45), (64, -0.1), (65, 0.1)):
+            fraction = (65 + distance) / 128
+            delta = gain * (distance + 0.30) * FAST_LSB
+            self.assertAlmostEqual(codes.analog_error("fast", fraction, code, delta, 1.2, gain), 0.30, delta=1e-6)
+            # an ideal attenuated plate reads nothing
+            self.assertAlmostEqual(codes.analog_error("fast", fraction, code, gain * distance * FAST_LSB, 1.2, gain),
+                                   0.0, delta=1e-9)
+            # the known answer tells the metric from a multiplied gain, a swapped sign or no gain
+            threshold = 65 / 128 * 1.2
+            for wrong in ((delta * gain - (fraction * 1.2 - threshold)) / FAST_LSB,
+                          (delta / gain - (threshold - fraction * 1.2)) / FAST_LSB,
+                          (delta - (fraction * 1.2 - threshold)) / FAST_LSB):
+                self.assertGreater(abs(wrong - 0.30), 0.005)
 
     def test_threshold_from_the_bits_above(self):
         self.assertAlmostEqual(codes.last_threshold("fast", 0), 1 / 128)
         self.assertAlmostEqual(codes.last_threshold("fast", 127), 127 / 128)
         self.assertAlmostEqual(codes.last_threshold("precise", 2), 3 / 256)
 
+    def test_each_half_reads_its_own_plate(self):
+        # the same 0.30 LSB on either plate, at vin 0.2 LSB under the threshold
+        inputs = [("fast", 0, 64.8 / 128), ("fast", 1, 64.8 / 128), ("precise", 0, 128.8 / 256)]
+        got = [(1, 64, 0, "fast"), (2, 64, 1, "fast"), (3, 128, 0, "precise")]
+        deltas = [0.91 * 0.1 * FAST_LSB, 0.8 * 0.1 * FAST_LSB, 0.91 * 0.1 * FAST_LSB / 2]
+        errors = codes.analog_errors(inputs, got, deltas, 1.2, PARAMS)
+        self.assertEqual(len(errors), 3)
+        for error in errors:
+            self.assertAlmostEqual(error, 0.30, delta=1e-6)
+        self.assertEqual(codes.plate_gains(PARAMS, inputs[2:]).keys(), {"a"})
+
     def test_worst_in_both_orders(self):
         inputs = [("fast", 0, 0.5), ("fast", 1, 0.5)]
         got = [(1, 64, 0, "fast"), (2, 64, 1, "fast")]
-        for first, second in ((-4.6875e-3, -11.25e-3), (-11.25e-3, -4.6875e-3)):
-            text = f"cmp_delta_0_7 = {first}\ncmp_delta_1_7 = {second}\n"
-            errors = codes.analog_errors("fast", inputs, got, text, 1.2)
+        # 0.5 LSB on plate A and -0.2 on plate B, then the other way round
+        for first, second in ((0.91 * -0.5 * FAST_LSB, 0.8 * -1.2 * FAST_LSB),
+                              (0.91 * -1.2 * FAST_LSB, 0.8 * -0.5 * FAST_LSB)):
+            text = f"cmp_delta_0_7 = {first!r}\ncmp_delta_1_7 = {second!r}\n"
+            deltas = codes.last_inputs("fast", inputs, got, text)
+            errors = codes.analog_errors(inputs, got, deltas, 1.2, PARAMS)
             self.assertAlmostEqual(max(abs(error) for error in errors), 0.5)
 
     def test_precise_reads_the_residue(self):
         inputs = [("precise", 0, 0.25)]
-        text = "residue_0 = -4.6875e-3\ncmp_delta_0_7 = 1.0\n"
-        self.assertAlmostEqual(codes.analog_errors("precise", inputs, [(1, 64, 0, "precise")], text, 1.2)[0], 0.0)
+        got = [(1, 64, 0, "precise")]
+        text = "residue_0 = -4.265625e-3\ncmp_delta_0_7 = 1.0\n"
+        deltas = codes.last_inputs("precise", inputs, got, text)
+        self.assertEqual(deltas, [-4.265625e-3])
+        self.assertAlmostEqual(codes.analog_errors(inputs, got, deltas, 1.2, PARAMS)[0], 0.0)
 
     def test_missing_or_garbled_measure_fails(self):
         inputs = [("fast", 0, 0.5), ("fast", 1, 0.5)]
@@ -157,7 +198,105 @@ class AnalogError(unittest.TestCase):
         for text in ("cmp_delta_0_7 = 1e-3\n", "cmp_delta_0_7 = 1e-3\ncmp_delta_1_7 = nan\n",
                      "cmp_delta_0_7 = 1e-3\ncmp_delta_1_7 = failed\n", ""):
             with self.assertRaises(codes.BadInput):
-                codes.analog_errors("fast", inputs, got, text, 1.2)
+                codes.last_inputs("fast", inputs, got, text)
+        with self.assertRaises(codes.BadInput):
+            codes.analog_errors(inputs, got, [1e-3], 1.2, PARAMS)
+
+
+# PLATE GAIN
+
+def params_text(**changes):
+    values = {**PARAMS, "c_group_a_0": 20.5, **changes}
+    return "# fast run\n" + "".join(f"{name} {value}\n" for name, value in values.items() if value is not None)
+
+
+def test_read_params(tmp_path):
+    path = tmp_path / "model.params"
+    path.write_text(params_text())
+    params = codes.read_params(path)
+    assert params["c_comp_b"] == 110.0 and params["c_group_a_0"] == 20.5
+    assert codes.plate_gain(params, "a") == pytest.approx(0.91, abs=1e-12)
+    assert codes.plate_gain(params, "b") == pytest.approx(0.8, abs=1e-12)
+
+
+@pytest.mark.parametrize("text", ["c_total_a 1e3x\n", "c_total_a\n", "c_total_a 1e3 fF\n", "c_total_a nan\n",
+                                  "c_total_a inf\n", "c_total_a 1e3\nc_total_a 1e3\n"])
+def test_read_params_garbled(tmp_path, text):
+    path = tmp_path / "model.params"
+    path.write_text(params_text(c_total_a=None) + text)
+    with pytest.raises(codes.BadInput):
+        codes.read_params(path)
+
+
+@pytest.mark.parametrize("name", ["c_total_a", "c_comp_a", "c_injection_a"])
+def test_missing_gain_parameter_fails(name):
+    params = {key: value for key, value in PARAMS.items() if key != name}
+    with pytest.raises(codes.BadInput, match=name):
+        codes.plate_gain(params, "a")
+    assert codes.plate_gain(params, "b") == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("changes", [{"c_comp_a": 260.0}, {"c_comp_a": 255.0}, {"c_injection_a": 101.0},
+                                     {"c_total_a": 0.0}, {"c_total_a": -1000.0}])
+def test_gain_out_of_range_fails(changes):
+    with pytest.raises(codes.BadInput):
+        codes.plate_gain({**PARAMS, **changes}, "a")
+
+
+def test_gain_at_the_range_ends():
+    assert codes.plate_gain({**PARAMS, "c_comp_a": 5.0}, "a") == pytest.approx(1.0)
+    assert codes.plate_gain({**PARAMS, "c_comp_a": 254.0}, "a") == pytest.approx(0.502)
+
+
+def precise_run(tmp_path, monkeypatch, params):
+    """The precise post script on a run whose every input sits 0.30 LSB high on the input side,
+    with model.agreement replaced by files that give the model 0.10 LSB."""
+    root = os.path.join(os.path.dirname(__file__), "..")
+    inputs = codes.read_inputs(os.path.join(root, "tests", "cases", "precise.txt"))
+    lsb = 1.2 / 256
+    logged, log, model_codes, residues = [], [], [], []
+    for index, (mode, half, fraction) in enumerate(inputs):
+        code = codes.ideal_code(mode, fraction)
+        distance = fraction * 1.2 - codes.last_threshold(mode, code) * 1.2
+        logged.append(f"{100 * (index + 1)} {code} {half} 1\n")
+        log.append(f"residue_{index} = {0.91 * (distance + 0.30 * lsb)!r}\n")
+        model_codes.append(f"{100 * (index + 1)} {code} {half} 1\n")
+        residues.append(f"{100 * (index + 1)} {half} {0.91 * (distance + 0.10 * lsb)!r}\n")
+    write(tmp_path, "codes.txt", "".join(logged))
+    write(tmp_path, "run.log", "".join(log))
+    work = tmp_path / "model"
+    work.mkdir()
+
+    def agreement(bench, folder, vdd, vddd):
+        if params is not None:
+            write(work, "model.params", params)
+        return write(work, "codes.txt", "".join(model_codes)), write(work, "residues.txt", "".join(residues))
+
+    monkeypatch.setattr(codes.model, "agreement", agreement)
+    monkeypatch.chdir(root)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    return codes.main(["codes.py", "precise"])
+
+
+def test_post_script_refers_both_sides_to_the_input(tmp_path, monkeypatch, capsys):
+    assert precise_run(tmp_path, monkeypatch, params_text()) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["plate_gain_a"]) == pytest.approx(0.91)
+    assert "plate_gain_b" not in figures
+    assert float(figures["analog_error_lsb"]) == pytest.approx(0.30, abs=1e-4)
+    assert float(figures["model_analog_difference_lsb"]) == pytest.approx(0.20, abs=1e-4)
+    assert figures["code_error_lsb"] == "0"
+
+
+@pytest.mark.parametrize("params", [None, params_text(c_injection_a=None), params_text(c_comp_a="0.05k"),
+                                    params_text(c_comp_a=300.0)])
+def test_post_script_fails_without_a_gain(tmp_path, monkeypatch, capsys, params):
+    assert precise_run(tmp_path, monkeypatch, params) == 1
+    output = capsys.readouterr()
+    assert "analog_error_lsb" not in output.out
+    assert "error: model:" in output.err
 
 
 # MODEL AGAINST TRANSISTORS

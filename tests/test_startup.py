@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -50,3 +52,22 @@ class FirstErrors(unittest.TestCase):
             finally:
                 os.environ.clear()
                 os.environ.update(old)
+
+    def test_prints_a_plate_referred_figure(self):
+        # fast 0.67 of vdda, code 85, comparator input 0.2 LSB above vin minus the threshold
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "run.log"), "w") as handle:
+                handle.write(LOG.format(first=0.67, mode=0, residue=(0.67 - 85 / 128 + 0.2 / 128) * 1.2))
+            with open(os.path.join(folder, "codes.txt"), "w") as handle:
+                handle.write("110.0 85 0 0\n")
+            old = dict(os.environ)
+            os.environ.update(SIGNOFF_DIR=folder, SIGNOFF_VDD="1.2")
+            output = io.StringIO()
+            try:
+                with contextlib.redirect_stdout(output):
+                    self.assertEqual(startup.main(), 0)
+            finally:
+                os.environ.clear()
+                os.environ.update(old)
+        figures = dict(line.split(" = ") for line in output.getvalue().splitlines() if " = " in line)
+        self.assertEqual(figures, {"code_error_lsb": "0", "plate_error_lsb": "0.2000"})

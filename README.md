@@ -92,7 +92,7 @@ The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arra
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin | analog in | Input, 0 to vdda, from a source of up to 1 kOhm |
+| vin | analog in | Input, 0 to vdda, from a source of 50 Ohm to 1 kOhm (both run; design review H3 gives the slew limit) |
 | vref | analog in | vdda/2 from outside through up to 1 kOhm, decoupled on chip |
 | clk | in | 200 MHz in fast mode, 100 MHz in precise mode (250 MHz stretch) |
 | rst_n | in | Asynchronous assert, synchronous release; hold low for at least four falling edges, and for 300 ns after power-up before a precise conversion |
@@ -135,7 +135,11 @@ planted fault of the arrays reruns all 24 model runs, so the faults take 8 minut
 
 `.ci/run` installs what these use and runs `make check`. `make gate` runs the input gate's bench at the
 three corners, and `make crossings` runs the gate, comparator, trim and noise benches at the crossings
-of the supply, temperature and process ranges (results in the design notes).
+of the supply, temperature and process ranges (results in the design notes). `make budget`
+characterises the model at the nominal sample at tt, slow_cold, fast_hot, ss 1.08 V 85 C and
+ff 1.08 V 85 C with a 1 kOhm and a 50 Ohm source, and writes the error at fast codes 1 and 126 from
+each cause into `build/budget/budget.txt` (about 15 minutes). The whole-circuit decks take the source
+resistance as `rsource` (`signoff sim signoff/lavra.toml fast --corner tt --at rsource=50`).
 
 The real-number model and its drivers build with `make all` into `build/model/` (their use is in
 `model/README.md`), and `make model-verilator` checks that a Verilator build finds the same code
@@ -152,7 +156,7 @@ OpenROAD flow on `lavra_ctrl`, and `make datasheet` redraws the datasheet's plot
 | model/ | the real-number model of the IP and its drivers (transitions, known inputs, sine) |
 | flow/ | the stock OpenROAD flow's configuration, SDC and timing script for lavra_ctrl |
 | benches/ | ngspice decks, the co-simulation wrapper and bridges, the stimulus generator and post scripts |
-| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration, the datasheet's plots |
+| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration, the error budget, the datasheet's plots |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | the project's tests, the logic bench and reset test (rtl/), known inputs (cases/) and planted faults (faults/) |
 | doc/ | architecture, design review, design notes, the datasheet with its plots, and the layout picture |

@@ -5,7 +5,8 @@ halves from `rtl/`, and `lavra_model_core`, a real-number model of the analog co
 parameters at time 0 from the file that `+params=FILE` names, one `name value` per line, with `#` lines
 and blank lines as comments; `tests/cases/model_nominal.params` shows every name. The simulation stops
 on a missing or unknown name, a name given twice, a garbled line, or a plate whose groups, `c_comp` and
-`c_nonswitched` miss its `c_total` by more than 1e-4 of it.
+`c_nonswitched` miss its `c_total` by more than 1e-4 of it. `cmp_noise_uv` alone may be left out, by a
+characterisation that did not measure it, and `+noise` then stops the simulation.
 
 | File | Contents |
 |---|---|
@@ -37,9 +38,10 @@ on a missing or unknown name, a name given twice, a garbled line, or a plate who
 | codes, sine | `time_ns code half mode` as `benches/lavra_cosim.v` writes codes.txt, mode 0 fast and 1 precise |
 
 Transition K is the lowest vin that gives a code of K or more, found to 1e-4 LSB with noise off. The
-fast halves are searched side by side, and vin moves only while the half it is meant for tracks and the
-other half holds. `make all` builds the three drivers into `build/model/`, and `make model-verilator`
-checks that a Verilator build writes exactly the transitions that Icarus writes.
+fast halves are searched one after the other. vin moves only while the half it is meant for tracks and
+the other half holds, and it then stays until that half's code. `make all` builds the three drivers into
+`build/model/`, and `make model-verilator` checks that a Verilator build writes exactly the transitions
+that Icarus writes.
 
     vvp -n build/model/lavra_transitions_tb.vvp +params=tests/cases/model_nominal.params +out=transitions.txt
     python3 benches/linearity.py transitions.txt
