@@ -106,8 +106,12 @@ Results
 
 Rows of the specification, at the three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Model rows are the worst of 8 mismatch
-samples at each corner. The analog error is the comparator input just before the last decision
-against its ideal value, in LSB of the mode, and shows the margin that a code error of 1 hides.
+samples at each corner, from one clean-clone run of the project's check on 2026-12-24 (commit 8bf02c4).
+The analog error is the comparator input just before the last decision, referred to the input through
+the plate's characterised sampled-to-total capacitance, against its ideal value, in LSB of the mode,
+and shows the margin that a code error of 1 hides. The source is 1 kOhm; with 50 Ohm every code is
+within 1 LSB and the analog errors are 0.17, 0.40 and 0.24 fast LSB and 0.24, 0.93 and 0.88 precise
+LSB (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +128,9 @@ against its ideal value, in LSB of the mode, and shows the margin that a code er
      - 1
    * - Fast analog error, same run (ext.)
      - at most 0.5 LSB
-     - 0.19
-     - 0.62, unmet
-     - 0.51, unmet
+     - 0.10
+     - 0.33
+     - 0.38
    * - Precise code error, 8 inputs, 100 MHz (ext.)
      - at most 1 LSB
      - 1
@@ -134,12 +138,12 @@ against its ideal value, in LSB of the mode, and shows the margin that a code er
      - 1
    * - Precise analog error, same run (ext.)
      - at most 0.5 LSB
-     - 0.38
-     - 1.00, unmet
-     - 1.15, unmet
+     - 0.41
+     - 0.44
+     - 1.34, unmet
    * - Mode changes, fast to precise to fast (ext.)
      - at most 1 LSB
-     - 0
+     - 1
      - not run
      - not run
    * - Fast code error at 250 MHz, stretch (ext.)
@@ -154,34 +158,39 @@ against its ideal value, in LSB of the mode, and shows the margin that a code er
      - 0
    * - Fast DNL (model)
      - at most 0.5 LSB
-     - 0.26
      - 0.19
+     - 0.14
      - 0.22
    * - Fast INL against full scale (model)
      - at most 0.5 LSB
-     - 0.34
-     - 0.87, unmet
-     - 0.67, unmet
+     - 0.29
+     - 0.71, unmet
+     - 0.52, unmet
+   * - Fast INL with a 50 Ohm source, nominal sample (model)
+     - at most 0.5 LSB
+     - 0.26
+     - 0.54, unmet
+     - 0.35
    * - Precise DNL (model)
      - at most 1 LSB
-     - 0.34
-     - 0.22
-     - 0.27
+     - 0.37
+     - 0.25
+     - 0.23
    * - Precise INL against full scale, reported (model)
      - none
-     - 0.67
-     - 2.25
-     - 1.12
+     - 0.62
+     - 1.43
+     - 1.34
    * - Model against transistors, fast codes (model, ext.)
      - at most 1 LSB
      - 0
      - 1
-     - 1
+     - 0
    * - Model against transistors, precise codes (model, ext.)
      - at most 1 LSB
      - 1
      - 1
-     - 1
+     - 0
    * - Comparator delay at 1 mV through the mux (sch.)
      - at most 1.2 ns
      - 0.61
@@ -204,20 +213,21 @@ against its ideal value, in LSB of the mode, and shows the margin that a code er
      - 569, unmet
    * - Analog power, fast mode at 200 MHz (ext.)
      - at most 150 uW
-     - 107.8
-     - not run
-     - not run
+     - 107.6
+     - 85.4 (printed)
+     - 137.6 (printed)
 
 "not run" marks a row that the specification holds at the typical corner alone. (1) signoff draws
 mismatch samples at the typical corner only, so these come from ``signoff sim signoff/lavra.toml trim
 --corner C --samples 24``, run once outside CI on 2026-12-23.
 
 The model's codes agree with the transistors' within one code at every corner, and its analog error at the last
-decision is within 0.21, 0.31 and 0.30 fast LSB of theirs at tt, slow_cold and fast_hot, and within
-0.43, 0.67 and 0.46 precise LSB (post logs of the fast and precise runs). The rows not met are listed
+decision is within 0.15, 0.18 and 0.21 fast LSB of theirs at tt, slow_cold and fast_hot, and within
+0.32, 0.72 and 0.37 precise LSB (post logs of the fast and precise runs). The rows not met are listed
 in ``signoff/pending`` with their attempts. The fast INL and both analog errors come from one cause:
-the sampled charge moves by about 1% over the corners, because the plate's non-switched capacitance
-does not scale with the MIM unit, and the gain compensation can be right at one corner only.
+the plate's non-switched part is MOS capacitance and channel charge, which moves by about 1.2 units
+against the MIM units and compensation between slow_cold and fast_hot, and by up to 0.35 unit more with
+the source; the compensation is centred on both corners and both sources.
 
 The logic, ``lavra_ctrl``, passes its self-checking bench around the model (0 failures in 81350
 checks) and the reset test in Icarus (0 unknown outputs). Through the kit's stock OpenROAD flow at
@@ -240,8 +250,9 @@ worst INL, each at its worst sample.
 .. image:: datasheet/linearity_precise.png
 
 Both ends of the fast transfer bend the same way at every corner, which is the injection's
-curvature (0.17 to 0.24 LSB at the ends), while the slope between them turns with the corner. The
-precise INL, in its own smaller LSB, is 1.7 to 2.6 times the fast one and is reported only.
+curvature (0.11 to 0.24 LSB at the ends at the nominal sample, ``make budget``), while the slope
+between them turns with the corner. The precise INL, in its own smaller LSB, is 2 to 2.6 times the
+fast one and is reported only.
 
 Codes against the transistors
 -----------------------------

@@ -36,43 +36,45 @@ The arrays and their drivers are drawn and extracted; the comparator, the switch
 compensation and the kit cells around them are schematic with estimated wire loads. Every whole-circuit
 figure below is from transistors with the extracted arrays (marked *ext.*); comparator figures are from
 the schematic (*sch.*), and the linearity rows from the real-number model (*model*), the worst of 8
-mismatch samples at each corner. Unless a line says otherwise the figures come from one run of
-`make check` on 2026-12-24 (both configurations, 44 minutes on 8 cores, with the model's
-characterisation running its ngspice runs one after another; `lavra_cdac` SIGNOFF PASS, `lavra`
-SIGNOFF OPEN), read from `build/signoff/*/spec/table.md` and the benches' logs. A clean-clone `.ci/run`
-of the same day gave the same `values.csv`. signoff's table calls the whole-circuit rows "met on the
+mismatch samples at each corner. Unless a line says otherwise the figures come from one clean-clone
+`.ci/run` of commit 8bf02c4 on 2026-12-24 (25.3 minutes and 182 core-minutes on 8 cores; `lavra_cdac`
+SIGNOFF PASS, `lavra` SIGNOFF OPEN), read from `build/signoff/*/spec/table.md`, `values.csv` and the
+benches' logs. signoff's table calls the whole-circuit rows "met on the
 schematic", since the configuration is of kind models, but each run's netlist holds the extracted
-arrays. The analog error is the comparator input before the last decision against its ideal value, in
-LSB of the mode, so it shows the margin that a code error of 1 hides. Rows and plan budgets not yet met are in `signoff/pending`.
+arrays. The analog error is the comparator input before the last decision, referred to the input
+through the plate's characterised sampled-to-total capacitance, against its ideal value, in LSB of the
+mode, so it shows the margin that a code error of 1 hides. The source is 1 kOhm; the 50 Ohm figures
+are in the design notes. Rows and plan budgets not yet met are in `signoff/pending`.
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | fast_codes: largest code error, 16 inputs, 200 MHz (ext.) | at most 1 LSB | 0 | 1 | 1 |
-| fast_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.19 | 0.62, **unmet** | 0.51, **unmet** |
+| fast_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.10 | 0.33 | 0.38 |
 | precise_codes: largest code error, 8 inputs, 100 MHz (ext.) | at most 1 LSB | 1 | 1 | 1 |
-| precise_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.38 | 1.00, **unmet** | 1.15, **unmet** |
-| modes_typical: fast, precise, fast, with the mode changes (ext.) | at most 1 LSB | 0 | not run (tt row) | not run (tt row) |
-| fast_codes_250 (stretch): 16 inputs, 250 MHz (ext.) | at most 1 LSB | 0 (analog 0.20) | not run (tt row) | not run (tt row) |
+| precise_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.41 | 0.44 | 1.34, **unmet** |
+| modes_typical: fast, precise, fast, with the mode changes (ext.) | at most 1 LSB | 1 | not run (tt row) | not run (tt row) |
+| fast_codes_250 (stretch): 16 inputs, 250 MHz (ext.) | at most 1 LSB | 0 (analog 0.13) | not run (tt row) | not run (tt row) |
 | startup_fast, startup_precise: first code after power-up, 8 first inputs (ext.) | at most 1 LSB | 0 | 0 | 0 |
-| fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 107.8 | 84.3 (printed, tt row) | 137.9 (printed, tt row) |
+| fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 107.6 | 85.4 (printed, tt row) | 137.6 (printed, tt row) |
 | comparator_delay: 1 mV through the mux and an array (sch.) | at most 1.2 ns | 0.61 | 0.94 | 0.44 |
 | offset_trimmed: 24 mismatch samples, best code each (sch.) | at most 1.5 mV | 0.42 | 0.39 (1) | 0.56 (1) |
 | offset_untrimmed_sigma (reported, sch.) | none | 4.0 mV | 4.7 mV (1) | 5.1 mV (1) |
 | comparator_noise (own row, .noise estimate, sch.) | at most 200 uV | 592, **unmet** | 780, **unmet** | 569, **unmet** |
 | array_fast_dnl: each array's switched weights, 8 mismatch samples (ext.) | at most 0.5 LSB | 0.17 worst | not run (tt row) | not run (tt row) |
 | lavra_cdac DRC, LVS, own rules (LU.b, wide-line space, port labels) | zero, match | 0, match, 0 | | |
-| fast_dnl: model, capacitor and comparator mismatch | at most 0.5 LSB | 0.26 | 0.19 | 0.22 |
-| fast_inl: against full scale, same runs | at most 0.5 LSB | 0.34 | 0.87, **unmet** | 0.67, **unmet** |
-| precise_dnl: same runs | at most 1 LSB | 0.34 | 0.22 | 0.27 |
-| model_agrees_fast: model codes against the fast run's (analog error apart) | at most 1 LSB | 0 (0.21) | 1 (0.31) | 1 (0.30) |
-| model_agrees_precise: model codes against the precise run's (analog error apart) | at most 1 LSB | 1 (0.43) | 1 (0.67) | 1 (0.46) |
+| fast_dnl: model, capacitor and comparator mismatch | at most 0.5 LSB | 0.19 | 0.14 | 0.22 |
+| fast_inl: against full scale, same runs | at most 0.5 LSB | 0.29 | 0.71, **unmet** | 0.52, **unmet** |
+| fast_inl_50ohm: model characterised with a 50 Ohm source, nominal sample | at most 0.5 LSB | 0.26 | 0.54, **unmet** | 0.35 |
+| precise_dnl: same runs | at most 1 LSB | 0.37 | 0.25 | 0.23 |
+| model_agrees_fast: model codes against the fast run's (analog error apart) | at most 1 LSB | 0 (0.15) | 1 (0.18) | 0 (0.21) |
+| model_agrees_precise: model codes against the precise run's (analog error apart) | at most 1 LSB | 1 (0.32) | 1 (0.72) | 0 (0.37) |
 | logic_bench: failed checks of 81350, around the model | 0 | 0 | | |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | |
 | flow_violations, flow_setup_slack, flow_hold_slack: stock flow, slow and fast Liberty, 5% derate | 0, at least 0 ns | 0, 0.546 ns, 0.120 ns | | |
 | flow_setup_slack_250 (own stretch row) | at least 0 ns | 0.046 ns | | |
-| Systematic offset at trim 0, fast bench (bracket width) | none | -0.73 mV (2.89) | 0.93 mV (-6.15) | -0.26 mV (0.05) |
-| Largest comparator input before the last precise decision | none | 5.0 mV | 3.9 mV | 5.1 mV |
-| Plate extremes, fast bench | none | -0.014 to 1.214 V | -0.010 to 1.085 V | -0.018 to 1.335 V |
+| Systematic offset at trim 0, fast bench (bracket width) | none | -1.05 mV (3.57) | 0.70 mV (-1.04) | -0.24 mV (0.18) |
+| Largest comparator input before the last precise decision | none | 5.1 mV | 4.3 mV | 5.0 mV |
+| Plate extremes, fast bench | none | -0.010 to 1.219 V | -0.007 to 1.088 V | -0.013 to 1.331 V |
 
 (1) `signoff sim signoff/lavra.toml trim --corner C --samples 24`, run once outside CI on 2026-12-23:
 signoff draws mismatch samples at the typical corner only.
@@ -128,7 +130,7 @@ the pending list, with the wall time of each stage):
 
     make check
 
-A whole `make check` took 28 minutes on 8 cores on a clean clone (2026-12-24). Most of it is
+A whole `make check` took 25 minutes and 182 core-minutes on 8 cores on a clean clone (2026-12-24). Most of it is
 simulation: the model bench characterises the blocks 24 times (8 mismatch samples at each of three
 corners), the fast and precise post scripts characterise them again on their own netlists, and the
 planted fault of the arrays reruns all 24 model runs, so the faults take 8 minutes of it.
