@@ -514,7 +514,12 @@ removed is at most 0.095 LSB. The compensation charge that the first decisions m
 (G2) is not in this budget, since the model reads the plate at the last decision; it only bears on
 decisions near mid-scale and is covered by the transistor runs below. The spread over mismatch
 samples comes from a whole ``signoff run`` (``python3 scripts/budget.py --samples
-build/signoff/lavra``) and is given under Linearity.
+build/signoff/lavra``). On the clean-clone check of commit 8bf02c4 (8 samples a corner) transition 1
+spreads over -0.10 to +0.07 LSB at tt, -0.71 to -0.19 at slow_cold and +0.22 to +0.40 at fast_hot, and
+transition 126 over -0.12 to +0.05, -0.14 to +0.26 and -0.48 to -0.31, so mismatch adds up to about
+0.35 LSB at slow_cold to the nominal figure. That check took 25.3 minutes and 182 core-minutes
+(``time bash .ci/run``); the spec stage of ``signoff/lavra.toml`` took 976 s and its three faults
+464 s.
 
 Two terms set the row. The linear excess moves by about 1.2 units between slow_cold and fast_hot
 on each plate, and by up to 0.35 unit more between 50 Ohm and 1 kOhm at slow_cold. The curvature
