@@ -358,7 +358,8 @@ decision is divided by the plate's sampled-to-total capacitance a, (c_total - 2 
 c_injection) / c_total from the run's own characterisation (0.91 at every corner), before vin minus
 the threshold is taken off. Read on the plate, an ideal attenuated plate read up to 0.05 LSB and a
 real error read at 0.91 of its size. At tt the fast bench's largest error went from 0.19 to 0.26 LSB
-on the landed circuit with the new metric.
+on the landed circuit with the new metric (``signoff sim signoff/lavra.toml fast --corner tt`` on a copy
+of the landed commit with the new post script, 2026-12-24, not kept).
 
 **Error budget.** ``make budget`` characterises the model at the nominal sample at tt, slow_cold,
 fast_hot and the crossings ss 1.08 V 85 C and ff 1.08 V 85 C, with the decks' 1 kOhm source and with
@@ -537,8 +538,9 @@ far more than it straightens it.
 **Candidates screened.** Each was run through the model's characterisation at the nominal sample at
 the three corners on a copy of the project (``signoff sim ... model --samples 0``, 2026-12-24, the
 characterisation before its G6 repairs, not kept); the model's fast INL in LSB, then the largest
-error over both plates and all transitions after the compensation of each plate is re-centred on
-the same parameters:
+error at transitions 1 and 126 over both plates and the three corners after each plate's gain is
+re-centred with no offset shift, computed with the model's driver on the same parameter files by a
+script used while designing (not kept). The kept design's last column is its figure as built.
 
 .. list-table::
    :header-rows: 1
@@ -552,7 +554,7 @@ the same parameters:
      - 0.298
      - 0.641
      - 0.603
-     - 0.45
+     - 0.53
    * - Hold switch at 0.2 um (G2)
      - 0.304
      - 0.643
@@ -562,7 +564,7 @@ the same parameters:
      - 0.534
      - 0.888
      - 0.212
-     - 0.42
+     - 0.44
    * - Gate 6/8 um
      - 0.389
      - 0.765
@@ -572,7 +574,7 @@ the same parameters:
      - 0.651
      - 0.793
      - 0.414
-     - 0.41
+     - not run
    * - Gate 5/8 um, gate inverter 2/4 um (less NMOS to PMOS skew)
      - 0.527
      - 0.890
@@ -592,13 +594,16 @@ the same parameters:
      - 0.156
      - 0.373
      - 0.461
-     - 0.36 (0.45 with 50 Ohm)
+     - 0.46 as built (0.54 with 50 Ohm)
    * - As kept, with a PMOS junction of 4 um2 on the high halves
      - 0.237
      - 0.529
      - 0.288
      - 0.41
 
+- A subcircuit parameter named ``ln`` (for an NMOS length) stopped every run with a formula error,
+  because ngspice reads it as its natural-log function. Whole-word names such as ``nlength`` work; the
+  kept cell has a single ``l`` again.
 - An NMOS at 0.13 um in the input gate leaks a third as much at fast_hot (7 against 21 nA for 5 um,
   DC run), but its higher threshold gave 6 kOhm at mid-rail at slow_cold (gate bench), so it was not
   run further.
