@@ -571,6 +571,12 @@ def capture_setup_ns(vdd):
 
 # CHARACTERISATION
 
+def parallel_runs():
+    """Runs side by side: PARALLEL_RUNS, or fewer on a machine that gives this process fewer cores, so
+    that a run inside a whole check on two cores stays well within its time-out."""
+    return max(1, min(PARALLEL_RUNS, len(os.sched_getaffinity(0))))
+
+
 def characterise(setup, with_noise=True, log=sys.stderr):
     """Every parameter of the model file; without noise, cmp_noise_uv is left out."""
     started = time.time()
@@ -594,7 +600,7 @@ def characterise(setup, with_noise=True, log=sys.stderr):
     def precise_run():
         return read_values(run_deck(precise_deck(setup), "core_precise", setup.folder), ["p0"])["p0"]
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel_runs()) as pool:
         comparator_job = pool.submit(comparator, setup, with_noise)
         capacitance_job = pool.submit(capacitance_run)
         fast_jobs = [pool.submit(fast_run, run) for run in FAST_RUNS]
@@ -729,6 +735,13 @@ def source_resistance(text):
     return value
 
 
+def params_title(environment, source):
+    """Title line of the bench's parameter file: the corner, the mismatch sample and the source."""
+    seed = environment.get("SIGNOFF_SEED", "").strip()
+    sample = f"seed {seed}" if seed else "nominal sample"
+    return f"corner {environment.get('SIGNOFF_CORNER', '?')}, {sample}, source {source:g} Ohm"
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description="characterises the blocks at the run's corner and sample, and "
                                                  "prints the model's linearity")
@@ -747,9 +760,7 @@ def main(argv=None):
     # transitions driver runs with the noise off, so the noise estimate is left out there.
     with_noise = arguments.source == DEFAULT_SOURCE
     params = characterise(setup, with_noise)
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    write_params(params, folder / "model.params", f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', '?')},"
-                                                  f" source {arguments.source:g} Ohm")
+    write_params(params, folder / "model.params", params_title(os.environ, arguments.source))
     for name in ("c_total_a", "c_total_b", "c_comp_a", "c_comp_b", "c_nonswitched_a", "c_nonswitched_b",
                  "q_injection_a", "c_injection_a", "leak_conductance_a", "leak_current_a", "q_reference_b",
                  "cmp_offset_mv", "cmp_trim_step_mv", "cmp_trim_code", "cmp_trim_checked", "cmp_delay_t0_ns",

@@ -43,14 +43,14 @@ xcore vin vref clk trim0 trim1 trim2 trim3 trim4
 
 * RUN AND MEASURES
 * Half A samples 8 falling edges after the reset edge and its code comes out
-* 8 (fast) or 9 (precise) edges later. The comparator input is read just
-* before the last decision.
+* 8 (fast) or 9 (precise) edges later, so the run stops half a period after
+* that edge. The comparator input is read just before the last decision.
 eprobe cmp_diff 0 xcore.comp_in xcore.comp_ref 1
 .save v(cmp_diff) v(xcore.top_a) v(xcore.top_b) v(clk) v(dout)
 * reltol 1e-3 halves the run time against the configuration's 1e-4, with the
 * same codes at tt (design notes).
 .option reltol=1e-3
-.tran 100p {(reset_edge+19)*tck}
+.tran 100p {(reset_edge+8+(precise ? 9 : 8)+0.5)*tck}
 .meas tran first_fraction param='first'
 .meas tran precise_mode param='precise'
 .meas tran residue_0 find v(cmp_diff) at={(reset_edge+8+(precise ? 8.45 : 7.48))*tck}

@@ -5,7 +5,7 @@ lavra_comparator flip from 0 to 1, loaded through the core's mux and an array as
 Each offset is a bisection of single decisions inside one ngspice run of the kit's models
 ($SIGNOFF_HEADER, which carries the sample's mismatch) and the comparator ($SIGNOFF_NETLIST),
 in a window centred on the offset that the codes measured so far predict. The code is searched,
-not swept: the side from the sign at code 0, the magnitude by bisection, then the neighbours.
+not swept: the side from the sign at code 0, the magnitude by false position, then the neighbours.
 
 Prints trim_step_mv (mean step on the side used, when code 15 of it was measured), trim_code,
 trim_evaluations, offset_untrimmed_mv (signed, code 0) and offset_trimmed_mv (magnitude at the
@@ -78,8 +78,8 @@ def trim_code(side, magnitude):
 def search(measure):
     """Best sign-magnitude code for measure(code) -> offset in V.
 
-    The side is chosen from the sign at code 0, the magnitude is bisected for the
-    sign change, and the neighbours of the best code are checked.
+    The side is chosen from the sign at code 0, the magnitude of the sign change is
+    sought by false position, and the neighbours of the best code are checked.
     Returns (best code, {code: offset})."""
     found = {0: measure(0)}
 
@@ -95,9 +95,12 @@ def search(measure):
     if sign * at(15) > 0:
         low = high = 15
     else:
+        # The trim is close to linear, so the sign change is sought where the line through the
+        # bracket's ends crosses zero, kept strictly inside the bracket so that it always shrinks.
         low, high = 0, 15
         while high - low > 1:
-            middle = (low + high) // 2
+            crossing = low + (high - low) * at(low) / (at(low) - at(high))
+            middle = min(high - 1, max(low + 1, round(crossing)))
             if sign * at(middle) > 0:
                 low = middle
             else:
@@ -144,10 +147,14 @@ def deck(code, center, half_width, steps, vdd):
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
     bits = " ".join(f"trim{k}={code >> k & 1}" for k in range(5))
     low, high = center - half_width, center + half_width
+
+    # The switches come from the run's netlist where it has them, so a signed-off copy is never
+    # shadowed by the plain schematic.
+    switch = "" if "lavra_tgate" in defined else f'.include "{ROOT / "circuits/lavra_tgate.sp"}"'
     return f"""* trim search at code {code}
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{netlist}"
-.include "{ROOT / 'circuits/lavra_tgate.sp'}"
+{switch}
 {kit_cells(BENCH_CELLS, defined)}
 
 .param trial=0 {bits}

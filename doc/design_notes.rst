@@ -755,9 +755,13 @@ runs, which is the larger part of the precise difference.
 The planted circuit fault ``tests/faults/msb_unit_misplaced.patch`` types one place of the arrays'
 placement list as group 7 instead of group 11, in the layout script and the schematic alike, so LVS
 still matches (``signoff run signoff/lavra_cdac.toml --only lvs`` on a patched copy) and the extracted
-arrays carry it into every bench. Half of the most significant pair is two units short, and fast_dnl
-reads 1.97 to 2.04 LSB on all 24 model runs (``.ci/run`` on a clean clone, 2026-12-24). The LVS
-run on the patched copy was made while designing.
+arrays carry it into every bench. Half of the most significant pair is two units short. The fault is caught by the own row
+``fast_dnl_50ohm`` (the nominal-sample model runs with a 50 Ohm source), which reads 1.95 to 2.00 LSB
+at the three corners with the patch against 0.10 to 0.17 LSB without it (clean-clone ``.ci/run`` of
+commit a9b2684, 2026-12-24, the report's faults item and ``values.csv``). Aimed at ``fast_dnl``, as
+before, it read 1.93 to 2.03 LSB on all 24 model runs (clean-clone ``.ci/run`` of 0d348e8, the same
+day), but reran 24 characterisations for it in place of 3. The LVS run on the patched copy was made
+while designing.
 
 Linearity
 ~~~~~~~~~
@@ -1383,3 +1387,69 @@ and the SDC, 2026-12-24):
   global density or fill rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) over the
   whole block, which only the chip's fill can meet. The bench runs the deck with its own switch
   ``densityRules=false``.
+
+Cost of the whole check
+-----------------------
+
+We measure the whole check's cost as the user time of a clean-clone ``.ci/run`` with an empty HOME
+and nothing else on the machine, recorded by ``scripts/cputime.py record``, which reads every
+process of the run from ``/proc`` and files it under the run folder it worked in. The table by
+bench and by deck is in the README.
+
+- **The planted array fault reran 24 characterisations.** ``msb_unit_misplaced`` was caught by
+  ``fast_dnl``, whose 8 mismatch samples at three corners made its rerun cost as much as the model
+  bench itself. It is now caught by the own row ``fast_dnl_50ohm``, the fast DNL of the three
+  nominal-sample model runs with a 50 Ohm source, which reruns 3 characterisations. The fault reads
+  1.95 to 2.00 LSB there against 0.10 to 0.17 LSB without it (section Real-number model). The locked
+  ``fast_dnl`` row is unchanged. ``trim_side_inverted`` stays on ``offset_trimmed``: at the nominal
+  sample the offset (-0.36, -0.06 and -0.32 mV at tt, slow_cold and fast_hot, model_50ohm runs of
+  a9b2684) is below half a trim step (0.89, 0.84 and 1.14 mV), so code 0 is chosen whichever side
+  the trim takes, and only the mismatch samples show the inverted side. ``precise_bit_slip`` stays
+  on ``logic_bench``, one run of seconds.
+- **The trim search bisected the magnitude.** The trim is close to linear, so the magnitude at which
+  the offset changes sign is now sought where the line through the bracket's ends crosses zero,
+  kept strictly inside the bracket. Over the 24 samples the bench measured 114 codes in place of 150
+  (3 to 5 a sample in place of 5 to 7), and chose the same code with the same offset on every sample
+  (clean-clone runs of 0d348e8 and a9b2684).
+- **The start-up runs went on past their read.** They ran 19 periods past the reset edge; they now
+  stop half a period after the edge that gives the first code, 22.5 periods in place of 25 in a fast
+  start and 48.5 in place of 50 in a precise one.
+- **A distribution's Python refused pip.** ``.ci/run`` first installed its packages with pip into
+  whatever ``python3`` came first, and Debian's Python 3.13 refuses that as an externally managed
+  environment. The packages now go into ``build/venv``, made with the system's packages visible, and
+  only those the interpreter lacks are installed. The two-core clean-clone run of a9b2684 used
+  ``/usr/bin/python3`` (3.13.5) with ``PATH=/usr/local/bin:/usr/bin:/bin``, and the 8-core one this
+  machine's pyenv Python 3.11; both passed.
+- **The trim decks shadowed the signed-off switch.** The trim, check and delay decks included
+  ``circuits/lavra_tgate.sp`` after the run's netlist, and ngspice kept the first definition with a
+  warning. They now include it only where the run's netlist has no ``lavra_tgate``.
+
+Tried or weighed and not kept, on copies while designing:
+
+- A charge probe in the capacitance deck (the plate source's current into 1 pF, read at the window's
+  ends) allows a 100 ps step and took the deck from about 30 to 11 s, but it reads the half unit at
+  4.703 in place of 4.622 fF and moves the model rows (nominal tt: fast_dnl 0.0954 to 0.1163,
+  precise_dnl 0.2763 to 0.1966). A change of the characterisation's read belongs with a repair of the
+  read, not with a cost cut, so the deck keeps its ``meas integ`` at 10 ps.
+- ngspice's KLU solver in place of Sparse 1.3: a fast core deck at slow_cold took 24.3 s against
+  23.1 s of user time and the capacitance deck 35.1 against 38.2 s, with the same values to the
+  printed digits. With ``.option acct`` the fast core deck spent 28.7 of its 31.9 s loading the PSP
+  devices (1499 time points, 5483 iterations), so the solver is not the lever.
+- A shorter reset in the precise start-up runs would test a start that the datasheet does not allow
+  (rst_n low for 300 ns), and a clock stopped during reset would test another circuit state; the runs
+  keep both.
+
+The clean-clone runs of a9b2684 took 216.5 core-minutes in 35.6 minutes on 8 cores and 207.2
+core-minutes in 112.4 minutes on two (``taskset -c 0,1``), against 242.4 core-minutes for 0d348e8,
+and every row, figure and fault read as on 0d348e8 but those named above. Where the 100
+core-minutes are not reached: on the 8-core run of a9b2684 the 24 model runs took 63
+core-minutes (158 s each), the whole-circuit benches 99 (start-up 34, fast 31 with their post
+scripts, precise 28, modes 6), the trim bench and its fault 32, and the 50 Ohm model runs and the
+array fault 14. Each is a run of a row at the corners and samples that the row names, already at
+reltol 1e-3 and a 100 ps step, and the device evaluation of the kit's PSP models sets the cost of
+each. What is left is fewer runs, which the locked rows fix, or a cheaper characterisation, which
+moves the model's figures.
+
+User time is not repeatable here to better than about a third under eight-way load: commits 8bf02c4
+and 0d348e8 differ only in documents and took 182 and 242 core-minutes on two clean-clone runs, in
+25.3 and 34.1 minutes (the second with nothing else running, load average 0.41 before it).

@@ -5,7 +5,8 @@ Two readings of the plan found the faults below by hand calculation: R1 to R11 b
 S1 to S3 later. The change made for S3 has not yet had a reading of its own. G1 to G6 came from runs of
 the landed circuit on a clean clone; the input-path change that answers them resizes the input gate,
 the compensation and its hold switch and adds no block, and had one fresh reading of its own, whose
-findings H1 to H3 follow G6. F1 to F3 came from runs of
+findings H1 to H3 follow G6. J4 to J6 came from runs of commit 0d348e8 on a clean clone with an empty
+HOME, and from reading it. F1 to F3 came from runs of
 the built circuit on a clean clone, and their figures are from those runs. Every other figure in a
 failing case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
 *serious* where a row of the specification fails without the fix, and *minor* otherwise.
@@ -222,3 +223,31 @@ failing case below is a hand estimate, not a simulation, unless the last column 
      - The datasheet states the input slew that keeps this under 0.1 LSB (about 0.17 V/us at
        slow_cold with 1 kOhm). The reading's own run, not kept.
      - None; a moving-input bench is not built.
+   * - J4
+     - The whole check cost 182 to 242 core-minutes on clean-clone runs, at least 91 minutes of wall
+       time on two cores against CI's 120, before any new bench. The planted array fault reran all
+       24 model characterisations.
+     - serious
+     - The array fault is caught by the own row ``fast_dnl_50ohm`` (3 characterisations), the trim
+       search seeks the sign change by false position (114 codes in place of 150 over 24 samples),
+       and the start-up runs stop half a period after their code. The whole check still costs more
+       than 100 core-minutes and takes more than 75 minutes on two cores (README, design notes, Cost
+       of the whole check), and stands in ``signoff/pending`` as ``check_budget``.
+     - Clean-clone ``.ci/run`` of a9b2684 on 8 cores and, with ``taskset -c 0,1``, on two; faults item
+       of ``signoff/lavra.toml``; ``tests/test_cputime.py``.
+   * - J5
+     - With ``PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, ``.ci/run`` stopped on its first
+       line: Debian's Python 3.13 refuses ``pip install`` as an externally managed environment.
+     - minor
+     - The packages go into a virtual environment under ``build/``, which sees the interpreter's own
+       packages, and only those it lacks are installed.
+     - The two-core clean-clone run of a9b2684 with ``/usr/bin/python3`` first on PATH; the 8-core run
+       with pyenv's Python 3.11 first.
+   * - J6
+     - The trim, check and delay decks included ``circuits/lavra_tgate.sp`` after the run's netlist,
+       so ngspice warned of a redefinition, and a netlist included the other way round would have
+       shadowed signoff's copy. The model's parameter file read "seed ," on nominal runs.
+     - minor
+     - The plain schematic is included only where the run's netlist lacks ``lavra_tgate``; the title
+       names the nominal sample.
+     - ``tests/test_trim.py``, ``tests/test_model.py`` (``test_params_title_names_the_sample``).

@@ -513,3 +513,16 @@ def test_write_params_missing_parameter_fails(tmp_path):
     del params["c_comp_b"]
     with pytest.raises(KeyError):
         model.write_params(params, tmp_path / "model.params", "test")
+
+
+def test_params_title_names_the_sample():
+    assert model.params_title({"SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": "3"}, 1000.0) == "corner tt, seed 3, source 1000 Ohm"
+    assert model.params_title({"SIGNOFF_CORNER": "slow_cold", "SIGNOFF_SEED": ""}, 50.0) == \
+        "corner slow_cold, nominal sample, source 50 Ohm"
+    assert model.params_title({}, 50.0) == "corner ?, nominal sample, source 50 Ohm"
+
+
+def test_parallel_runs_follow_the_cores(monkeypatch):
+    for cores, expected in ((1, 1), (2, 2), (3, 3), (8, 3)):
+        monkeypatch.setattr(model.os, "sched_getaffinity", lambda pid, cores=cores: set(range(cores)))
+        assert model.parallel_runs() == expected

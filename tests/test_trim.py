@@ -1,6 +1,8 @@
 import os
 import sys
+import tempfile
 import unittest
+from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import trim  # noqa: E402
@@ -73,6 +75,25 @@ class Search(unittest.TestCase):
         _, found = trim.search(linear(7.4e-3, 0.9e-3))
         self.assertLessEqual(len(found), 8)
 
+    def test_linear_trim_takes_five_evaluations_at_most(self):
+        for offset in (0.4e-3, 3.3e-3, -6.6e-3, 9.9e-3, -13.2e-3):
+            _, found = trim.search(linear(offset, 0.9e-3))
+            self.assertLessEqual(len(found), 5, msg=offset)
+
+    def test_curved_trim_finds_the_best_code(self):
+        # steps that shrink or grow along the range, against every code of the side
+        for curve in (0.03, -0.03):
+            def measure(code, offset=0.0):
+                side, magnitude = divmod(code, 16)
+                shift = 1e-3 * magnitude * (1 + curve * magnitude)
+                return offset + (shift if side else -shift)
+            for offset in (2.2e-3, -2.2e-3, 7.7e-3, -7.7e-3, 12.1e-3, -12.1e-3):
+                code, found = trim.search(lambda code: measure(code, offset))
+                side = 0 if offset > 0 else 1
+                best = min((trim.trim_code(side, m) for m in range(16)), key=lambda c: abs(measure(c, offset)))
+                self.assertEqual(code, best, msg=(curve, offset))
+                self.assertAlmostEqual(found[code], measure(code, offset))
+
     def test_zero_offset_keeps_code_zero(self):
         self.assertEqual(trim.search(linear(0.0, 1e-3))[0], 0)
 
@@ -88,6 +109,29 @@ class Predicted(unittest.TestCase):
 
     def test_unknown_without_code_zero(self):
         self.assertIsNone(trim.predicted({}, 5))
+
+
+class Deck(unittest.TestCase):
+    def deck_with(self, cells):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+            old = {key: os.environ.get(key) for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER")}
+            os.environ.update(SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(Path(folder) / "header.spice"))
+            try:
+                return trim.deck(0, 0.0, 1e-3, 1, 1.2)
+            finally:
+                for key, value in old.items():
+                    if value is None:
+                        os.environ.pop(key, None)
+                    else:
+                        os.environ[key] = value
+
+    def test_switch_from_the_netlist_when_it_has_one(self):
+        self.assertNotIn("circuits/lavra_tgate.sp", self.deck_with(["lavra_comparator", "lavra_tgate"]))
+
+    def test_switch_from_its_schematic_otherwise(self):
+        self.assertIn("circuits/lavra_tgate.sp", self.deck_with(["lavra_comparator"]))
 
 
 class Main(unittest.TestCase):

@@ -130,13 +130,9 @@ the pending list, with the wall time of each stage):
 
     make check
 
-A whole `make check` took 25 minutes and 182 core-minutes on 8 cores on a clean clone (2026-12-24). Most of it is
-simulation: the model bench characterises the blocks 24 times (8 mismatch samples at each of three
-corners), the fast and precise post scripts characterise them again on their own netlists, and the
-planted fault of the arrays reruns all 24 model runs, so the faults take 8 minutes of it.
-
-`.ci/run` installs what these use and runs `make check`. `make gate` runs the input gate's bench at the
-three corners, and `make crossings` runs the gate, comparator, trim and noise benches at the crossings
+`.ci/run` installs what these use, its Python packages into a virtual environment under `build/venv`
+(so it runs where the distribution's Python comes first on PATH), and runs `make check`. `make gate`
+runs the input gate's bench at the three corners, and `make crossings` runs the gate, comparator, trim and noise benches at the crossings
 of the supply, temperature and process ranges (results in the design notes). `make budget`
 characterises the model at the nominal sample at tt, slow_cold, fast_hot, ss 1.08 V 85 C and
 ff 1.08 V 85 C with a 1 kOhm and a 50 Ohm source, and writes the error at fast codes 1 and 126 from
@@ -149,6 +145,79 @@ transitions as Icarus. `make logic` runs the logic bench and the reset test, `ma
 OpenROAD flow on `lavra_ctrl`, and `make datasheet` redraws the datasheet's plots from the last
 `make check` run.
 
+### Cost of the whole check
+
+The whole check has a budget: at most 120 core-minutes of user time on a quiet machine, and at most 75
+minutes of wall time on two cores, so that it finishes within CI's 120-minute limit on a two-core
+machine with room left for what follows. Every change that adds a bench or a run says in the design
+notes what it adds and what pays for it. The project does not meet the budget yet, and it stands in
+`signoff/pending` as `check_budget`:
+
+| Clean-clone `.ci/run` of commit a9b2684, empty HOME, 2026-12-24 | Cores | Wall time | User time | Load average before, after |
+|---|---|---|---|---|
+| pyenv's Python 3.11 first on PATH | 8 | 35.6 min | 216.5 core-minutes | 0.00, 1.91 |
+| `taskset -c 0,1`, `/usr/bin/python3` (3.13) first on PATH | 2 | 112.4 min | 207.2 core-minutes | 0.00, 1.01 |
+| commit 0d348e8, before the changes below (`time bash .ci/run`) | 8 | 34.1 min | 242.4 core-minutes | 0.41, 4.45 |
+
+User time is the sum that `scripts/cputime.py record` took from the processes of `.ci/run`; `time`
+around the recorder gave 217.9 and 212.2 core-minutes, which include the recorder's own polling (on
+the two-core run it ran outside the two cores). The budget is missed by 87 to 97 core-minutes and by 37 minutes on two cores, so there is no
+headroom: the two-core run finished 8 minutes inside CI's 120-minute limit, and any new bench
+needs a saving first. The two runs of a9b2684 agree within 5%, but user time is not repeatable here
+to better than about a third between days (the design notes give two runs of the same circuit at
+182 and 242 core-minutes). The two-core run left about 16 of its 225 core-minutes idle; at one look
+during the trim fault's rerun, one sample ran at a time.
+
+Core-seconds of each bench and corner, from `python3 scripts/cputime.py table` on the records of the
+two runs above (`record`, run around `.ci/run`, reads every process from `/proc` and files it under
+the run folder it worked in). The corner columns are the 8-core run's, and a planted fault's runs
+are those of its patched copy:
+
+| Bench | tt | slow_cold | fast_hot | All, 8 cores | All, 2 cores |
+|---|---|---|---|---|---|
+| model, 8 samples a corner | 1255 | 1205 | 1331 | 3791 | 3552 |
+| precise, with its post script | 560 | 562 | 542 | 1664 | 1591 |
+| startup, 4 precise starts a corner | 484 | 491 | 455 | 1430 | 1435 |
+| fast, 200 MHz, with its post script | 464 | 476 | 484 | 1424 | 1320 |
+| fault trim_side_inverted: trim, 24 samples | 1077 |  |  | 1077 | 1098 |
+| trim, 24 samples | 870 |  |  | 870 | 815 |
+| startup, 4 fast starts a corner | 202 | 205 | 196 | 603 | 569 |
+| fast, 250 MHz, with its post script | 449 |  |  | 449 | 427 |
+| model_50ohm | 143 | 146 | 150 | 439 | 440 |
+| fault msb_unit_misplaced: model_50ohm | 127 | 130 | 147 | 404 | 432 |
+| modes | 356 |  |  | 356 | 321 |
+| lavra_cdac: array, 8 samples | 95 |  |  | 95 | 75 |
+| comparator | 5 | 5 | 5 | 15 | 12 |
+| noise | 1 | 1 | 1 | 3 | 3 |
+| everything else (tests, builds, layout checks, flow, logic, signoff) |  |  |  | 340 | 311 |
+| **All** | | | | 12959 | 12401 |
+
+The user time of each deck of one characterisation, the model bench's tt sample 1 (`table --decks`);
+the whole-circuit benches' post scripts make the same decks on the nominal sample:
+
+| Deck | What it measures | 8 cores, s | 2 cores, s |
+|---|---|---|---|
+| core_capacitances.sp | group and compensation capacitances, 10 ps step | 32.6 | 34.9 |
+| core_high.sp | fast run, plates at 0.95 of vdda | 23.9 | 20.2 |
+| core_middle.sp | fast run, plates at 0.5 of vdda | 22.4 | 19.9 |
+| core_low.sp | fast run, plates at 0.05 of vdda | 21.7 | 19.8 |
+| core_precise.sp | precise run, plate A at 0.5 of vdda | 15.9 | 15.6 |
+| trim_00_24mv.sp | trim search, offset at code 0 | 11.1 | 8.7 |
+| trim_15_2mv.sp | trim search, offset at code 15 | 8.2 | 6.6 |
+| delay_up.sp, delay_down.sp | comparator delay, both polarities | 4.9 | 3.6 |
+| check_02_up_248uv.sp, check_02_down_595uv.sp | check of the chosen code | 3.0 | 2.2 |
+| noise.sp | comparator .noise estimate | 1.4 | 0.9 |
+| leakage.sp | input gate leakage, DC | 0.1 | 0.2 |
+| other | Python and the model's transitions in vvp | 6.6 | 6.2 |
+| **All** | | 152.1 | 138.8 |
+
+The changes that took cost out, and what was tried and not kept, are in the design notes (Cost of the
+whole check): the planted array fault is caught by the own row `fast_dnl_50ohm` (3 characterisations
+in place of 24), the trim search takes 114 codes in place of 150 over its 24 samples, and the
+start-up runs stop half a period after their code. Every row, figure and fault of the run of
+a9b2684 read as on 0d348e8 but the trim bench's `trim_evaluations`, the array fault's row and the
+new row `fast_dnl_50ohm` (0.10, 0.10 and 0.17 LSB at tt, slow_cold and fast_hot).
+
 ## Files
 
 | Path | Contents |
@@ -158,7 +227,7 @@ OpenROAD flow on `lavra_ctrl`, and `make datasheet` redraws the datasheet's plot
 | model/ | the real-number model of the IP and its drivers (transitions, known inputs, sine) |
 | flow/ | the stock OpenROAD flow's configuration, SDC and timing script for lavra_ctrl |
 | benches/ | ngspice decks, the co-simulation wrapper and bridges, the stimulus generator and post scripts |
-| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration, the error budget, the datasheet's plots |
+| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration, the error budget, the datasheet's plots, the recorder of CPU time by run (`cputime.py`) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | the project's tests, the logic bench and reset test (rtl/), known inputs (cases/) and planted faults (faults/) |
 | doc/ | architecture, design review, design notes, the datasheet with its plots, and the layout picture |
