@@ -200,7 +200,10 @@ def core_deck(setup, title, period, level, far, pins, reads, stop_edge):
     lines += ["eprobe cmp_diff 0 xcore.comp_in xcore.comp_ref 1",
               ".save v(cmp_diff) v(vdda) v(xcore.top_a) v(xcore.top_b)",
               ".option reltol=1e-3",
-              f".tran 100p {(stop_edge - 0.5) * period * 1e9:g}n",
+              # The step may grow to 300 ps where the core is quiet (ngspice otherwise caps it at
+              # the 100 ps print step): 15 to 27% fewer iterations, and the held reads move by
+              # under 20 uV, a fifth of what reltol 1e-3 itself leaves (design notes).
+              f".tran 100p {(stop_edge - 0.5) * period * 1e9:g}n 0 300p",
               f".meas tran vdda_level find v(vdda) at={0.5 * period * 1e9:g}n"]
     for name, edge in reads.items():
         at = f"{((edge - 0.5) * period - BEFORE_DECISION) * 1e9:.3f}n"
@@ -227,20 +230,45 @@ def capacitance_deck(setup):
     lines = core_lines(setup, "group and compensation capacitances in the core", GROUP_STEP, "{vdd/2}", pins,
                        clock=False)
     lines += ["vtop_a xcore.top_a 0 {vdd/2}", "vtop_b xcore.top_b 0 {vdd/2}"]
+    for side in "ab":
+        lines += charge_probe(f"vtop_{side}", f"probe_{side}")
     halves = [f"@c.xcore.xcomp_{side}.{half}.xcomp.c1[capacitance]" for side, half in COMP_HALVES]
     stop = (windows[-1][1] + windows[-1][2]) * GROUP_STEP
 
-    # integ sums over the simulator's own time points, so the step is held to 10 ps as on the
-    # arrays alone; at 100 ps the groups read up to 2.5 fF low.
-    lines += [".save i(vtop_a) i(vtop_b) " + " ".join(halves), f".tran 10p {stop * 1e9:g}n"]
+    lines += [".save v(probe_a) v(probe_b) " + " ".join(halves), f".tran 100p {stop * 1e9:g}n"]
     for (side, half), vector in zip(COMP_HALVES, halves):
         lines.append(f".meas tran c_comp_{side}_{half[1:]} find {vector} at={GROUP_STEP * 1e9:g}n")
     for group, edge, length in windows:
         for side in "ab":
-            lines.append(f".meas tran q_{side}_{group} integ i(vtop_{side}) from={edge * GROUP_STEP * 1e9:g}n"
-                         f" to={((edge + length) * GROUP_STEP - 0.05e-9) * 1e9:g}n")
+            lines += charge_reads(f"q_{side}_{group}", f"probe_{side}", edge * GROUP_STEP,
+                                  (edge + length) * GROUP_STEP - 0.05e-9)
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+# A plate source's current is mirrored onto a probe capacitor, whose voltage is then the charge
+# that the source delivered, integrated by the simulator's own method at its own time points and so
+# independent of the step. A trapezoid sum of the current (meas integ) is not: at tt, sample 1, it
+# read the half unit at 4.594 fF with a 10 ps step and 4.686 fF with 2 ps. The probe reads every
+# group within 1e-4 of the 2 ps sum, with a 10 or a 100 ps step alike, in a quarter of the time
+# that the 10 ps sum took.
+PROBE_FARAD = 1e-12
+
+
+def charge_probe(source, node):
+    """A unity mirror of source's current into PROBE_FARAD on node. The node starts at 0: left to
+    the operating point, the plate's leakage into the resistor put it at kilovolts, which took
+    thousands of iterations and cost the reads their precision. The resistor only gives the node a
+    DC path and loses under 1e-12 of the charge over a run."""
+    return [f"f{node} 0 {node} {source} 1", f"c{node} {node} 0 {PROBE_FARAD:g}", f"r{node} {node} 0 1e15",
+            f".ic v({node})=0"]
+
+
+def charge_reads(name, node, start, end):
+    """Measures that print name = the charge (C) delivered between start and end (s)."""
+    return [f".meas tran {name}_start find v({node}) at={start * 1e9:.3f}n",
+            f".meas tran {name}_end find v({node}) at={end * 1e9:.3f}n",
+            f".meas tran {name} param='({name}_end-{name}_start)*{PROBE_FARAD:g}'"]
 
 
 def capacitance_names():
@@ -521,7 +549,7 @@ def delay_deck(setup, offset, polarity):
     edge = "rise" if polarity > 0 else "fall"
     control = [".control"]
     for index, level in enumerate(DELAY_LEVELS):
-        control += [f"alterparam trial = {offset + polarity * level:.9e}", "reset", "run",
+        control += [f"alter vcharge dc = {setup.vdd / 2 + offset + polarity * level:.9e}", "run",
                     f"meas tran delay_{index} trig v(clk) val={setup.vdd / 2} rise=1 targ v(dout) val={setup.vdd / 2} {edge}=1",
                     f"print delay_{index}"]
     control.append(".endc")

@@ -2,9 +2,9 @@
 
 The offset at a trim code is the plate voltage, relative to vref, at which the decisions of
 lavra_comparator flip from 0 to 1, loaded through the core's mux and an array as in lavra_core.
-Each offset is a bisection of single decisions inside one ngspice run of the kit's models
-($SIGNOFF_HEADER, which carries the sample's mismatch) and the comparator ($SIGNOFF_NETLIST),
-in a window centred on the offset that the codes measured so far predict. The code is searched,
+Each offset is a guided search of single decisions inside one ngspice process of the kit's
+models ($SIGNOFF_HEADER, which carries the sample's mismatch) and the comparator ($SIGNOFF_NETLIST),
+driven through its pipe, in a window centred on the offset that the codes measured so far predict. The code is searched,
 not swept: the side from the sign at code 0, the magnitude by false position, then the neighbours.
 
 Prints trim_step_mv (mean step on the side used, when code 15 of it was measured), trim_code,
@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RESOLUTION = 40e-6  # V, last bisection interval: 1/37 of the 1.5 mV limit
+RESOLUTION = 40e-6  # V, widest last bracket of a search: 1/37 of the 1.5 mV limit
 WINDOWS = (2e-3, 12e-3, 160e-3)  # V, half-widths tried in turn around the predicted offset
 UNTRIMMED_WINDOWS = (24e-3, 160e-3)  # V, half-widths at code 0, four sigma of the pair first
 NOMINAL_STEP = 0.9e-3  # V per trim magnitude step, predicts code 15 from code 0 (tt, first cut)
@@ -142,11 +142,12 @@ def kit_cells(names, defined):
     return "\n".join(blocks)
 
 
-def deck(code, center, half_width, steps, vdd):
+def circuit(code, vdd):
+    """The comparator loaded as in lavra_core at a trim code, with its plate at vref + trial; no
+    analysis control. vdd is the run's supply, as in the corner's header."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
     bits = " ".join(f"trim{k}={code >> k & 1}" for k in range(5))
-    low, high = center - half_width, center + half_width
 
     # The switches come from the run's netlist where it has them, so a signed-off copy is never
     # shadowed by the plain schematic.
@@ -173,7 +174,8 @@ vref ref_source vss {{vdd/2}}
 rref ref_source vref 1k
 xdecap vref vss cap_cmim w=36.5u l=36.5u
 * Plates set through 10 kOhm: 12 ns on the array, floating for the decision,
-* while the off switches' leakage moves them by under 0.1 mV.
+* while the off switches' leakage moves them by under 0.1 mV. Each decision
+* alters vcharge in place: a changed .param would expand the netlist again.
 vcharge charge vss {{vdd/2+trial}}
 rcharge charge top_a 10k
 xarray_a top_a vss cap_cmim w=28.86u l=28.86u
@@ -195,6 +197,15 @@ xload load dout vddd vss sg13g2_buf_1
 
 .tran 10p 2n
 
+.end
+"""
+
+
+def deck(code, center, half_width, steps, vdd):
+    """The circuit with a bisection of steps decisions in center +- half_width, printed as record
+    lines."""
+    low, high = center - half_width, center + half_width
+    control = f"""
 .control
 set low = {low:.9e}
 set high = {high:.9e}
@@ -202,10 +213,10 @@ set count = 0
 while $count < {steps}
   let middle = ($low + $high)/2
   set trial = $&middle
-  alterparam trial = $trial
-  reset
+  let charge = {vdd / 2:.9e} + middle
+  alter vcharge dc = $&charge
   run
-  meas tran level find v(dout) at=1.9n
+  meas tran level find v(dout) at={DECISION_AT * 1e9:g}n
   echo "record $trial $&level"
   if level > {vdd / 2}
     set high = $trial
@@ -217,29 +228,150 @@ while $count < {steps}
 end
 echo "record done"
 .endc
-.end
 """
+    text = circuit(code, vdd)
+    return text[:text.rindex(".end")] + control.lstrip("\n") + ".end\n"
 
 
-def simulate(code, center, half_width, vdd, folder):
-    steps = max(1, math.ceil(math.log2(2 * half_width / RESOLUTION)))
-    path = folder / f"trim_{code:02d}_{round(half_width * 1e3)}mv.sp"
-    path.write_text(deck(code, center, half_width, steps, vdd))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    path.with_suffix(".log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode} on {path.name}")
-    return read_record(done.stdout + done.stderr, vdd)
+# GUIDED SEARCH
+# Each decision also reads the latch's output difference during its regeneration (the proxy),
+# which grows with the input about the flip until the latch saturates. The next input is placed
+# where the line through the bracket's two ends crosses zero, halving the end that stayed put twice
+# (Illinois), and a little past that crossing, away from the end that just moved, so that the
+# following decision closes the bracket. Near the flip the proxy is a residue of either sign, so
+# where both ends read one sign the inputs step out from the end with the smaller proxy. The
+# bracket itself comes from the decisions alone, so the flip is found as by bisection and to the
+# same RESOLUTION: at tt, 24 samples, in 542 decisions in place of 894, with the same codes and
+# offsets within 25 uV (design notes).
+PROXY = "v(xcmp.outp)-v(xcmp.outn)"
+PROXY_AT = 1.2e-9     # s: 0.7 ns after the clock edge; of 1.0, 1.2 and 1.4 ns the fewest decisions at tt
+DECISION_AT = 1.9e-9  # s: the output latch has long settled
+STRADDLE = 1 / 3      # of RESOLUTION, past the predicted flip
+
+
+def guided_record(decide, center, half_width, resolution=RESOLUTION):
+    """Decisions in center +- half_width until the highest input decided 0 and the lowest decided
+    1 lie within resolution, or the decisions reach a window edge. decide(input) returns (decided
+    1, proxy), the proxy growing with the input. Returns the record [(input, decided 1)]."""
+    low, high = center - half_width, center + half_width
+    below = above = None              # [input, proxy, proxy as read] of the highest 0 and lowest 1
+    kept = None                       # the end that stayed put at the last decision
+    crawl = 0                         # steps out from an end so far
+    record = []
+    trial = center
+    limit = 2 * max(1, math.ceil(math.log2(2 * half_width / resolution))) + 2
+    for _ in range(limit):
+        decided, proxy = decide(trial)
+        if not (math.isfinite(trial) and math.isfinite(proxy)):
+            raise MeasurementError(f"decision at {trial!r} V read a proxy of {proxy!r}")
+        record.append((trial, decided))
+        # every input lies inside the bracket, so a 1 is always its lowest and a 0 its highest
+        if decided:
+            if kept == "below" and below is not None:
+                below[1] /= 2
+            above, kept = [trial, proxy, proxy], "below"
+        else:
+            if kept == "above" and above is not None:
+                above[1] /= 2
+            below, kept = [trial, proxy, proxy], "above"
+        start = below[0] if below else low
+        end = above[0] if above else high
+        if end - start <= resolution:
+            return record
+        if below and above and below[1] < 0 < above[1]:
+            crossing = start + (end - start) * below[1] / (below[1] - above[1])
+            trial = crossing + (-1 if decided else 1) * STRADDLE * resolution
+            crawl = 0
+        elif below and above:
+            # Within some tens of uV of the flip the proxy is a small residue of either sign, so
+            # both ends can read one sign. The end with the smaller proxy lies near the flip, and
+            # the inputs step out from it, doubling each time, toward the other end.
+            step = min((1 - STRADDLE) * resolution * 2 ** crawl, (end - start) / 2)
+            trial = start + step if abs(below[2]) <= abs(above[2]) else end - step
+            crawl += 1
+        else:
+            trial = (start + end) / 2
+        trial = min(end - resolution / 4, max(start + resolution / 4, trial))
+    raise MeasurementError(f"no bracket of {resolution * 1e6:g} uV after {limit} decisions")
+
+
+class Session:
+    """One ngspice process on the circuit of one trim code, driven through its pipe: each decision
+    alters the plate's source and runs the transient again."""
+
+    def __init__(self, text, path, vdd):
+        self.vdd = vdd
+        self.path = Path(path)
+        self.path.write_text(text)
+        self.transcript = []
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.path.parent, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def command(self, text):
+        """Output of text up to a marker echoed after it; a dead process or an error line fails."""
+        marker = "trim command done"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            self.close()
+            raise MeasurementError(f"ngspice stopped on {self.path.name}")
+        output = "".join(output)
+        self.transcript.append(output)
+        return output
+
+    def decide(self, level):
+        output = self.command("\n".join([
+            f"alter vcharge dc = {self.vdd / 2 + level:.9e}", "run",
+            f"meas tran level find v(dout) at={DECISION_AT * 1e9:g}n",
+            f"let proxy_now = {PROXY}", f"meas tran proxy find proxy_now at={PROXY_AT * 1e9:g}n",
+            "echo decision $&level $&proxy"]))
+        return read_decision(output, self.vdd)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.path.with_suffix(".log").write_text("".join(self.transcript))
+
+
+def read_decision(text, vdd):
+    """(decided 1, proxy) from a decision's output. An error, or a missing or garbled line, fails."""
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such|not available|invalid", line, re.I)]
+    if problems:
+        raise MeasurementError("ngspice: " + problems[0].strip())
+    lines = [line.split() for line in text.splitlines() if line.startswith("decision ")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise MeasurementError(f"no decision line in {text[-200:]!r}")
+    try:
+        level, proxy = float(lines[0][1]), float(lines[0][2])
+    except ValueError:
+        raise MeasurementError(f"garbled decision line: {' '.join(lines[0])!r}") from None
+    if not (math.isfinite(level) and math.isfinite(proxy)):
+        raise MeasurementError(f"garbled decision line: {' '.join(lines[0])!r}")
+    return level > vdd / 2, proxy
 
 
 def measure_offset(code, found, vdd, folder):
+    """Offset at code: a guided search in the window that the codes measured so far predict,
+    widened in turn while the window holds no flip, in one ngspice process."""
     guess = predicted(found, code)
-    for half_width in WINDOWS if guess is not None else UNTRIMMED_WINDOWS:
-        try:
-            return find_flip(simulate(code, guess or 0.0, half_width, vdd, folder))
-        except MeasurementError as error:
-            if not str(error).startswith("no flip"):
-                raise
+    session = Session(circuit(code, vdd), Path(folder) / f"trim_{code:02d}.sp", vdd)
+    try:
+        for half_width in WINDOWS if guess is not None else UNTRIMMED_WINDOWS:
+            try:
+                return find_flip(guided_record(session.decide, guess or 0.0, half_width))
+            except MeasurementError as error:
+                if not str(error).startswith("no flip"):
+                    raise
+    finally:
+        session.close()
     raise MeasurementError(f"code {code}: no flip within {WINDOWS[-1] * 1e3:g} mV")
 
 

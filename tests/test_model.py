@@ -57,7 +57,8 @@ def test_compensation_missing_or_empty_fails(name, value):
 
 def test_capacitance_names_match_the_deck():
     deck = model.capacitance_deck(StandIn())
-    measured = re.findall(r"(?m)^\.meas tran (\w+) ", deck)
+    measured = [name for name in re.findall(r"(?m)^\.meas tran (\w+) ", deck)
+                if not name.endswith(("_start", "_end"))]
     assert sorted(measured) == sorted(model.capacitance_names())
     assert "vtop_a xcore.top_a 0 {vdd/2}" in deck and "vtop_b xcore.top_b 0 {vdd/2}" in deck
     assert "@c.xcore.xcomp_b.xhigh.xcomp.c1[capacitance]" in deck
@@ -77,10 +78,38 @@ def test_group_windows_follow_one_another():
 
 def test_capacitance_deck_windows():
     deck = model.capacitance_deck(StandIn())
-    assert ".meas tran q_a_12 integ i(vtop_a) from=32n to=34.95n" in deck
-    assert ".meas tran q_b_13 integ i(vtop_b) from=1n to=2.95n" in deck
+    assert ".meas tran q_a_12_start find v(probe_a) at=32.000n" in deck
+    assert ".meas tran q_a_12_end find v(probe_a) at=34.950n" in deck
+    assert ".meas tran q_b_13_start find v(probe_b) at=1.000n" in deck
+    assert ".meas tran q_b_13_end find v(probe_b) at=2.950n" in deck
+    assert "fprobe_b 0 probe_b vtop_b 1" in deck
     assert "vpa_n12 pa_n12_src 0 pwl(0 {vddd} 32.200n {vddd} 32.280n 0)" in deck
-    assert "\n.tran 10p 35n\n" in deck
+    assert "\n.tran 100p 35n\n" in deck
+
+
+def probe_deck(charge_lines, capacitor="10f"):
+    """A known capacitor between a step of 1.2 V at 2 ns and a plate held at 0.6 V by vtop."""
+    return "\n".join(["* charge probe", "vstep step 0 pwl(0 0 2n 0 2.1n 1.2)", f"cknown step plate {capacitor}",
+                      "vtop plate 0 0.6", *model.charge_probe("vtop", "probe"), ".tran 100p 6n",
+                      *charge_lines, ".end"]) + "\n"
+
+
+def test_charge_probe_known_answer(tmp_path):
+    """10 fF stepped by 1.2 V delivers 12 fC in the window that holds the step, none before it,
+    and the reversed window gives the charge's negative."""
+    lines = (model.charge_reads("q_step", "probe", 1e-9, 4e-9) + model.charge_reads("q_before", "probe", 0.5e-9, 1.5e-9)
+             + model.charge_reads("q_reversed", "probe", 4e-9, 1e-9))
+    output = model.run_deck(probe_deck(lines), "probe", tmp_path)
+    values = model.read_values(output, ["q_step", "q_before", "q_reversed"])
+    assert values["q_step"] * 1e15 == pytest.approx(12, rel=1e-4)
+    assert abs(values["q_before"]) * 1e15 < 1e-4
+    assert values["q_reversed"] * 1e15 == pytest.approx(-12, rel=1e-4)
+
+
+def test_charge_read_outside_the_run_fails(tmp_path):
+    lines = model.charge_reads("q_late", "probe", 1e-9, 9e-9)
+    with pytest.raises(model.MeasurementError):
+        model.read_values(model.run_deck(probe_deck(lines), "probe", tmp_path), ["q_late"])
 
 
 # CORE DECKS

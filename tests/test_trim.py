@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import tempfile
@@ -96,6 +97,125 @@ class Search(unittest.TestCase):
 
     def test_zero_offset_keeps_code_zero(self):
         self.assertEqual(trim.search(linear(0.0, 1e-3))[0], 0)
+
+
+def comparator(flip, gain=50.0, saturation=0.6, proxy_shift=0.0, residue_within=0.0, residue_sign=None):
+    """decide(input) of a comparator that flips at flip; its proxy is a saturating line through
+    flip + proxy_shift, and within residue_within of the flip a residue of 0.6 mV whose sign
+    residue_sign(input) gives. Also returns the list of inputs tried."""
+    tried = []
+
+    def decide(level):
+        tried.append(level)
+        proxy = saturation * math.tanh(gain * (level - flip - proxy_shift) / saturation)
+        if abs(level - flip) < residue_within:
+            proxy = 0.6e-3 * residue_sign(level)
+        return level > flip, proxy
+    return decide, tried
+
+
+def bisection_decisions(half_width):
+    return math.ceil(math.log2(2 * half_width / trim.RESOLUTION))
+
+
+class Guided(unittest.TestCase):
+    CASES = ((1.5117e-3, 0.0, 24e-3), (-6.1e-3, 0.0, 24e-3), (0.3e-3, 0.2e-3, 2e-3),
+             (-0.9e-3, -0.5e-3, 2e-3), (11e-3, 0.0, 12e-3))
+
+    def check(self, flip, center, half_width, **proxy):
+        decide, tried = comparator(flip, **proxy)
+        record = trim.guided_record(decide, center, half_width)
+        lows = [level for level, high in record if not high]
+        highs = [level for level, high in record if high]
+        self.assertLessEqual(min(highs) - max(lows), trim.RESOLUTION)
+        self.assertLessEqual(abs(trim.find_flip(record) - flip), trim.RESOLUTION / 2)
+        return len(tried)
+
+    def test_known_flip_with_a_straight_proxy_in_fewer_decisions(self):
+        for flip, center, half_width in self.CASES:
+            count = self.check(flip, center, half_width)
+            self.assertLess(count, bisection_decisions(half_width), msg=flip)
+
+    def test_proxy_off_the_flip_either_way(self):
+        for flip, center, half_width in self.CASES:
+            for shift in (30e-6, -30e-6, 300e-6, -300e-6):
+                self.check(flip, center, half_width, proxy_shift=shift)
+
+    def test_residue_of_either_sign_near_the_flip(self):
+        for flip, center, half_width in self.CASES:
+            for sign in (lambda level: 1, lambda level: -1, lambda level: 1 if int(level * 1e7) % 2 else -1):
+                self.check(flip, center, half_width, residue_within=60e-6, residue_sign=sign)
+
+    def test_no_flip_in_the_window_ends_at_its_edge(self):
+        for flip in (30e-3, -30e-3):
+            decide, tried = comparator(flip)
+            record = trim.guided_record(decide, 0.0, 24e-3)
+            self.assertTrue(all(high == (flip < 0) for _, high in record))
+            with self.assertRaises(trim.MeasurementError):
+                trim.find_flip(record)
+            self.assertLessEqual(len(tried), 2 * bisection_decisions(24e-3) + 2)
+
+    def test_garbled_proxy_fails(self):
+        with self.assertRaises(trim.MeasurementError):
+            trim.guided_record(lambda level: (level > 0, float("nan")), 0.0, 1e-3)
+
+
+class Decision(unittest.TestCase):
+    def test_reads_both_answers(self):
+        self.assertEqual(trim.read_decision("x\ndecision 1.2 0.0123\n", 1.2), (True, 0.0123))
+        self.assertEqual(trim.read_decision("decision 1.5e-07 -0.004\n", 1.2), (False, -0.004))
+
+    def test_missing_garbled_or_failed_fails(self):
+        for text in ("", "decision 1.2\n", "decision one 0.1\n", "decision 1.2 nan\n",
+                     "decision 1.2 0.1\ndecision 0 -0.1\n", "Error: no such vector proxy_now\ndecision 1.2 0.1\n"):
+            with self.assertRaises(trim.MeasurementError, msg=text):
+                trim.read_decision(text, 1.2)
+
+
+# A stand-in for the comparator: behavioural sources that flip at 1.2 mV above vref = 0.6 V, with
+# a proxy of 50 V/V about it, behind the node names that the session reads.
+STAND_IN = """* stand-in comparator
+vcharge charge 0 0.6
+xcmp charge dout stand_in
+.subckt stand_in in out
+boutp outp 0 v = 50*(v(in)-0.6012)
+routp outp 0 1k
+boutn outn 0 v = 0
+routn outn 0 1k
+bout out 0 v = v(in) > 0.6012 ? 1.2 : 0
+rout out 0 1k
+.ends
+.tran 10p 2n
+.end
+"""
+
+
+class Session(unittest.TestCase):
+    def test_decisions_through_the_pipe(self):
+        with tempfile.TemporaryDirectory() as folder:
+            session = trim.Session(STAND_IN, Path(folder) / "stand_in.sp", 1.2)
+            try:
+                high, proxy = session.decide(2.2e-3)
+                self.assertTrue(high)
+                self.assertAlmostEqual(proxy, 0.05, places=6)
+                high, proxy = session.decide(0.2e-3)
+                self.assertFalse(high)
+                self.assertAlmostEqual(proxy, -0.05, places=6)
+                flip = trim.find_flip(trim.guided_record(session.decide, 0.0, 24e-3))
+            finally:
+                session.close()
+            self.assertAlmostEqual(flip, 1.2e-3, delta=trim.RESOLUTION / 2)
+            self.assertIn("decision", (Path(folder) / "stand_in.log").read_text())
+
+    def test_a_deck_that_does_not_load_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            session = trim.Session("* broken\nvcharge charge 0 0.6\n.tran 10p 2n\n.end\n",
+                                   Path(folder) / "broken.sp", 1.2)
+            try:
+                with self.assertRaises(trim.MeasurementError):
+                    session.decide(1e-3)
+            finally:
+                session.close()
 
 
 class Predicted(unittest.TestCase):
