@@ -703,7 +703,7 @@ simulations at the corner and mismatch sample (``benches/model.py``, the signoff
 - array B's charge error as the reference side, from one precise run at 0.5 of vdda;
 - the off input gate's leakage from a DC sweep;
 - the comparator's offset at trim 0 and its trim step on the side the offset needs, by the trim
-  search's bisection, the best code that follows, checked by one decision either side of the
+  search's search of decisions, the best code that follows, checked by one decision either side of the
   predicted threshold, the delay at 1 and 10 mV about the offset on the trim search's netlist, so the
   comparator keeps its mismatch draw, and the noise bench's .noise estimate.
 
@@ -1394,7 +1394,11 @@ Cost of the whole check
 We measure the whole check's cost as the user time of a clean-clone ``.ci/run`` with an empty HOME
 and nothing else on the machine, recorded by ``scripts/cputime.py record``, which reads every
 process of the run from ``/proc`` and files it under the run folder it worked in. The table by
-bench and by deck is in the README.
+bench and by deck is in the README. The budget of 100 core-minutes took three attempts, each
+recorded below with its run; the third still misses it, and ``check_budget`` stays in
+``signoff/pending`` with the best figure.
+
+First attempt, clean-clone runs of a9b2684:
 
 - **The planted array fault reran 24 characterisations.** ``msb_unit_misplaced`` was caught by
   ``fast_dnl``, whose 8 mismatch samples at three corners made its rerun cost as much as the model
@@ -1424,13 +1428,69 @@ bench and by deck is in the README.
   ``circuits/lavra_tgate.sp`` after the run's netlist, and ngspice kept the first definition with a
   warning. They now include it only where the run's netlist has no ``lavra_tgate``.
 
+Second attempt, the simulator's step (decks of the model bench's tt sample 1 and of the
+whole-circuit benches at tt, run alone with ``.option acct``; commit f3c5582):
+
+- **ngspice capped every step at the print step.** Without a fourth ``.tran`` value, ngspice caps
+  the step at the print step, 100 ps in every whole-circuit and core deck, so quiet spans (reset,
+  tracking, a held plate) took ten points a nanosecond. The whole-circuit decks now let the step
+  grow to 500 ps: the fast deck at tt took 19459 accepted points in place of 22097 and 258 in place
+  of 277 s, the precise deck 21945 in place of 31612 and 272 in place of 332 s, and a precise
+  start-up 78 in place of 108 s, with the same decisions; the comparator input before each last
+  decision moved by at most 9 uV in the fast deck and the precise residues by at most 10 uV, and the
+  start-up's plate error by at most 0.0023 LSB (eight start-up runs at tt). The core decks of the
+  characterisation stop at 300 ps: 15% fewer iterations in the fast runs and 25% in the precise run,
+  with the held reads within 4 uV (fast runs) and 17 uV (precise run) of the 100 ps ones.
+- **What reltol 1e-3 leaves in the held reads.** Against a reference at reltol 1e-5 and a 50 ps
+  cap, the high run's held reads sit about 110 uV low at reltol 1e-3 whatever the cap (step 14.110
+  mV at 100 ps, 14.121 at 200 and 300 ps, 14.087 at 500 ps, against 14.221 mV; 14.211 at reltol
+  1e-4). That is 0.16 fC on the plate, about 0.012 fast LSB, and it follows reltol, not the step.
+  We leave it with the repair of the characterisation's read
+  of the plate; the cap of 300 ps moves the reads by a tenth of it.
+
+Third attempt, the capacitance read and the trim search (commit f3c5582):
+
+- **The group capacitances were read low.** The capacitance deck summed the plate source's current
+  over the simulator's points (``meas integ``) at a 10 ps step, and that sum had not converged: at
+  tt, sample 1, it read the half unit at 4.594 fF, 4.679 at 5 ps and 4.686 at 2 ps, and the 32-unit
+  groups 0.06% low. Each plate source's current now charges a 1 pF probe through a unity current
+  mirror, so the probe's voltage is the delivered charge as the simulator integrates it: every group
+  reads within 1e-4 of the 2 ps sum, at a 10 or a 100 ps step alike, and the deck takes 2782
+  iterations in place of 9011. A first probe, left to the operating point, sat at kilovolts (the
+  plate's leakage into its 1e15 Ohm DC path), which took 4700 iterations to solve and read the half
+  unit at 4.671 fF; it now starts at 0. This is the probe weighed and not kept in the first attempt,
+  where it read 4.703 against 4.622 fF: the 10 ps sum was the wrong one. The model's figures move
+  with it (the tables below).
+- **Every trim decision expanded the netlist again.** The trim search changed a ``.param`` and
+  reset, so ngspice expanded the whole netlist before each decision. The decisions now alter the
+  plate's source in place, and each trim code's decisions run in one ngspice process driven through
+  its pipe (``trim.Session``), its windows included. The model's check and delay decks alter the
+  source the same way. Over the 24 samples of the trim bench at tt, altering in place gave the same
+  decisions as before on every sample.
+- **The trim search bisected to 40 uV.** Each decision now also reads the latch's output difference
+  0.7 ns after the clock edge, which grows with the input about the flip until the latch saturates,
+  and the next input goes where the line through the bracket's ends crosses zero (Illinois), a
+  third of the resolution past it, so that the next decision closes the bracket. The bracket comes
+  from the decisions alone, as before, and ends within the same 40 uV. Over the 24 samples at tt the
+  bench took 542 decisions in place of 894, chose the same code on every sample, and its offsets
+  moved by at most 25 uV, the size of the last bracket (``offset_trimmed`` 0.0727 to 0.0978 mV on
+  sample 5, untrimmed sigma 4.0155 to 4.0224 mV). A read of the proxy at 1.0 ns took 733 decisions
+  and at 1.4 ns 780. The first cut failed on sample 16 (code 31, no bracket after 16 decisions):
+  within some tens of uV of the flip, and at large trim codes further, the proxy is a small residue
+  of either sign, so both ends read one sign; the inputs now step out from the end with the smaller
+  proxy, doubling each time. ``tests/test_trim.py`` holds stand-ins of both cases.
+
 Tried or weighed and not kept, on copies while designing:
 
-- A charge probe in the capacitance deck (the plate source's current into 1 pF, read at the window's
-  ends) allows a 100 ps step and took the deck from about 30 to 11 s, but it reads the half unit at
-  4.703 in place of 4.622 fF and moves the model rows (nominal tt: fast_dnl 0.0954 to 0.1163,
-  precise_dnl 0.2763 to 0.1966). A change of the characterisation's read belongs with a repair of the
-  read, not with a cost cut, so the deck keeps its ``meas integ`` at 10 ps.
+- A 20 ps cap in the trim decks in place of 10 ps: the same codes, offsets moved by up to 55 uV and
+  the model's comparator delay by 1% (24 samples and 8 model samples at tt), and no saving we could
+  tell from the run-to-run spread of user time.
+- A 500 ps cap in the core decks: the held reads moved 23 uV further below the reference than at
+  100 ps, and the fitted injection offset ``q_injection`` by up to half its value (8 model samples at
+  tt).
+- Trapezoidal integration on a precise start-up deck: 27% fewer points, but the residue moved by 55
+  uV; gear stays for the kit's 'timestep too small'. A reltol of 2e-3, looser than the simulator's
+  default, and ``trtol`` 15, which changed no point, were not kept.
 - ngspice's KLU solver in place of Sparse 1.3: a fast core deck at slow_cold took 24.3 s against
   23.1 s of user time and the capacitance deck 35.1 against 38.2 s, with the same values to the
   printed digits. With ``.option acct`` the fast core deck spent 28.7 of its 31.9 s loading the PSP
