@@ -11,7 +11,7 @@ MODEL := model/lavra_model.sv model/lavra_model_core.sv model/lavra_model_params
 DRIVERS := build/model/lavra_transitions_tb.vvp build/model/lavra_codes_tb.vvp build/model/lavra_sine_tb.vvp
 MODEL_PARAMS := tests/cases/model_nominal.params
 
-.PHONY: all rtl stimulus model model-verilator unit logic test signoff check convert gate layout layout-png crossings budget flow datasheet clean
+.PHONY: all rtl stimulus model model-verilator unit logic test signoff check convert gate layout layout-png crossings trim-corners budget flow datasheet clean
 
 all: rtl stimulus layout model
 
@@ -113,6 +113,23 @@ crossings: layout
 	    [ $${PIPESTATUS[0]} -ne 2 ] || exit 1; \
 	  done; \
 	done
+
+# TRIM RANGE AT EACH CORNER
+# CI runs the trim bench's mismatch samples at tt alone. This runs them at every locked corner,
+# once after a change of the comparator, for the range in untrimmed sigma and the drift of the
+# code chosen at 27 C that the design notes record. signoff sim exits 1 when a row of the bench is
+# missed, and judges every row of the bench at the corner it is given, so offset_held, printed at
+# the 27 C corner alone, reads "not measured" at the other two; the test of a run is its logs.
+TRIM_CORNERS := tt slow_cold fast_hot
+
+trim-corners:
+	@mkdir -p build/trim
+	for corner in $(TRIM_CORNERS); do \
+	  rm -rf build/trim/$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 24 --out build/trim/$$corner 2>&1 | tee build/trim/$$corner.txt; \
+	  [ $${PIPESTATUS[0]} -ne 2 ] || exit 1; \
+	done
+	$(PYTHON) scripts/trim_range.py $(addprefix build/trim/,$(TRIM_CORNERS))
 
 # ERROR BUDGET AT THE ENDS OF THE FAST RANGE
 # The model is characterised at the nominal sample with each source, one run after the other, at

@@ -9,7 +9,10 @@ not swept: the side from the sign at code 0, the magnitude by false position, th
 
 Prints trim_step_mv (mean step on the side used, when code 15 of it was measured), trim_code,
 trim_evaluations, offset_untrimmed_mv (signed, code 0) and offset_trimmed_mv (magnitude at the
-best code). Exits 1 when a simulation fails or its output is cut short or garbled.
+best code). At the 27 C corner it also prints offset_chosen_mv, the chosen code's offset there
+(signed), offset_held_0c_mv and offset_held_85c_mv (signed), the offsets of that code at both ends of
+the temperature range at the corner's supply, and offset_held_mv, the larger magnitude. Exits 1 when a simulation fails or its output is cut short or
+garbled.
 """
 import math
 import os
@@ -22,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RESOLUTION = 40e-6  # V, widest last bracket of a search: 1/37 of the 1.5 mV limit
 WINDOWS = (2e-3, 12e-3, 160e-3)  # V, half-widths tried in turn around the predicted offset
 UNTRIMMED_WINDOWS = (24e-3, 160e-3)  # V, half-widths at code 0, four sigma of the pair first
-NOMINAL_STEP = 0.9e-3  # V per trim magnitude step, predicts code 15 from code 0 (tt, first cut)
+NOMINAL_STEP = 1.47e-3  # V per trim magnitude step at tt, predicts code 15 from code 0
 BENCH_CELLS = ("sg13g2_buf_4", "sg13g2_buf_1")
 
 
@@ -142,9 +145,10 @@ def kit_cells(names, defined):
     return "\n".join(blocks)
 
 
-def circuit(code, vdd):
+def circuit(code, vdd, temperature=None):
     """The comparator loaded as in lavra_core at a trim code, with its plate at vref + trial; no
-    analysis control. vdd is the run's supply, as in the corner's header."""
+    analysis control. vdd is the run's supply, as in the corner's header; a temperature in C
+    replaces the header's."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
     bits = " ".join(f"trim{k}={code >> k & 1}" for k in range(5))
@@ -152,8 +156,12 @@ def circuit(code, vdd):
     # The switches come from the run's netlist where it has them, so a signed-off copy is never
     # shadowed by the plain schematic.
     switch = "" if "lavra_tgate" in defined else f'.include "{ROOT / "circuits/lavra_tgate.sp"}"'
-    return f"""* trim search at code {code}
+    # ngspice keeps the last .temp card, so this one, after the header's, sets the run's.
+    heat = "" if temperature is None else f".temp {temperature:g}"
+    at = "" if temperature is None else f" at {temperature:g} C"
+    return f"""* trim search at code {code}{at}
 .include "{os.environ['SIGNOFF_HEADER']}"
+{heat}
 .include "{netlist}"
 {switch}
 {kit_cells(BENCH_CELLS, defined)}
@@ -358,21 +366,57 @@ def read_decision(text, vdd):
     return level > vdd / 2, proxy
 
 
-def measure_offset(code, found, vdd, folder):
+def flip_in_windows(decide, center, windows):
+    """Flip of decide about center, in each half-width of windows in turn until one holds it."""
+    for half_width in windows:
+        try:
+            return find_flip(guided_record(decide, center, half_width))
+        except MeasurementError as error:
+            if not str(error).startswith("no flip"):
+                raise
+    raise MeasurementError(f"no flip within {windows[-1] * 1e3:g} mV")
+
+
+def measure_offset(code, found, vdd, folder, temperature=None):
     """Offset at code: a guided search in the window that the codes measured so far predict,
-    widened in turn while the window holds no flip, in one ngspice process."""
-    guess = predicted(found, code)
-    session = Session(circuit(code, vdd), Path(folder) / f"trim_{code:02d}.sp", vdd)
+    widened in turn while the window holds no flip, in one ngspice process. With a temperature,
+    found holds this code's offset at the corner's own, and the search starts there."""
+    if temperature is None:
+        guess = predicted(found, code)
+        name = f"trim_{code:02d}.sp"
+    else:
+        guess = found[code]
+        name = f"trim_{code:02d}_{temperature:g}c.sp"
+    session = Session(circuit(code, vdd, temperature), Path(folder) / name, vdd)
     try:
-        for half_width in WINDOWS if guess is not None else UNTRIMMED_WINDOWS:
-            try:
-                return find_flip(guided_record(session.decide, guess or 0.0, half_width))
-            except MeasurementError as error:
-                if not str(error).startswith("no flip"):
-                    raise
+        return flip_in_windows(session.decide, guess or 0.0, WINDOWS if guess is not None else UNTRIMMED_WINDOWS)
+    except MeasurementError as error:
+        raise MeasurementError(f"code {code}: {error}") from None
     finally:
         session.close()
-    raise MeasurementError(f"code {code}: no flip within {WINDOWS[-1] * 1e3:g} mV")
+
+
+# ONE CODE OVER TEMPERATURE
+# A chip trims each comparator once and then runs over the whole temperature range. At the
+# corner at TRIM_TEMPERATURE the code chosen there is measured again at each end of the range,
+# at the corner's supply.
+TRIM_TEMPERATURE = 27.0          # C, where the code is chosen
+TEMPERATURE_ENDS = (0.0, 85.0)   # C, the specification's range
+
+
+def held_offsets(measure_at, code):
+    """{temperature: offset} of one code at each end of the range, from measure_at(code, temperature)."""
+    return {temperature: measure_at(code, temperature) for temperature in TEMPERATURE_ENDS}
+
+
+def worst_held(offsets):
+    """Largest offset magnitude over the temperatures, in V. None or an empty map fails."""
+    if not offsets:
+        raise MeasurementError("no offset over temperature was measured")
+    values = list(offsets.values())
+    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise MeasurementError(f"garbled offsets over temperature: {offsets!r}")
+    return max(abs(value) for value in values)
 
 
 def main():
@@ -393,6 +437,17 @@ def main():
     print(f"trim_evaluations = {len(found)}")
     print(f"offset_untrimmed_mv = {found[0] * 1e3:.4f}")
     print(f"offset_trimmed_mv = {abs(found[code]) * 1e3:.4f}")
+
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    if temperature != TRIM_TEMPERATURE:
+        print(f"trim: the code is held over temperature only at the {TRIM_TEMPERATURE:g} C corner",
+              file=sys.stderr)
+        return
+    held = held_offsets(lambda code, heat: measure_offset(code, found, vdd, folder, heat), code)
+    print(f"offset_chosen_mv = {found[code] * 1e3:.4f}")
+    for heat, offset in held.items():
+        print(f"offset_held_{heat:g}c_mv = {offset * 1e3:.4f}")
+    print(f"offset_held_mv = {worst_held(held) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

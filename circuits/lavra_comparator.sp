@@ -58,41 +58,44 @@ xdrive_p3 kick_p3 trim3_n trim4 clk vdda vss sg13g2_nor3_1  $ kit cell, falls wi
 xdrive_n3 kick_n3 trim3_n trim4_n clk vdda vss sg13g2_nor3_1  $ kit cell, falls with clk when trim3 is set and trim4 is high
 
 * TRIM INJECTORS
-* One unit is a minimum NMOS held off (gate and source on the drive): its
-* overlap and drain junction couple the drive's fall onto fn or fp. 0.94 mV
-* per unit at tt, so 15 units cover 14 mV, 3.4 sigma of the untrimmed offset.
-* Repeated instances, never m=, so each draws its own mismatch. Bit k has
-* 2^k units on fn and as many on fp.
-xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* One unit is a 0.28/0.13 um NMOS held off (gate and source on the drive): its
+* overlap and drain junction couple the drive's fall onto fn or fp. A unit
+* moves the threshold by 1.31 to 1.61 mV at slow_cold, the smallest corner,
+* so 15 units cover 4.2 sigma of the untrimmed offset there; half a step at
+* fast_hot (2.12 mV at most) stays within the 1.5 mV trimmed limit. Equal
+* units on both sides: larger ones on fn alone loaded it more than fp and
+* moved the offset with temperature. Repeated instances, never m=, so each
+* draws its own mismatch. Bit k has 2^k units on fn and as many on fp.
+xkick_p0_0 fn kick_p0 kick_p0 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p1_0 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p1_1 fn kick_p1 kick_p1 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p2_0 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p2_1 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p2_2 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p2_3 fn kick_p2 kick_p2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_0 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_1 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_2 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_3 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_4 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_5 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_6 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_p3_7 fn kick_p3 kick_p3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n0_0 fp kick_n0 kick_n0 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n1_0 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n1_1 fp kick_n1 kick_n1 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n2_0 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n2_1 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n2_2 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n2_3 fp kick_n2 kick_n2 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_0 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_1 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_2 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_3 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_4 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_5 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_6 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+xkick_n3_7 fp kick_n3 kick_n3 vss sg13_lv_nmos w=0.28u l=0.13u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 
 * WIRE LOADS
 cw_fn fn vss 1.5f  $ fn route to the hold gate and the trim injectors

@@ -49,8 +49,9 @@ Pins
    * - trim[4:0]
      - in
      - Comparator trim. trim[3:0] is the magnitude (0 adds nothing), trim[4] low moves the threshold
-       down and high moves it up, 0.76 to 1.15 mV a step from slow_cold to fast_hot over 8 mismatch
-       samples (model characterisation)
+       down and high moves it up, 1.31 to 2.12 mV a step from slow_cold to fast_hot over 24 mismatch
+       samples (``make trim-corners``, 2026-12-25). A code chosen at one temperature is good for
+       about 20 C either side: trim at the operating temperature and again after a larger move
    * - code[7:0]
      - out
      - Fast mode uses code[6:0] with code[7] low
@@ -198,14 +199,24 @@ LSB (design notes).
      - 0.44
    * - Comparator offset at the best trim code, 24 samples (sch.)
      - at most 1.5 mV
-     - 0.42
-     - 0.39 (1)
-     - 0.56 (1)
+     - 0.74 (1)
+     - 0.67 (1)
+     - 0.88 (1)
    * - Untrimmed offset sigma, 24 samples (sch.)
      - reported
-     - 4.0 mV
-     - 4.7 mV (1)
-     - 5.1 mV (1)
+     - 3.99 mV (1)
+     - 4.65 mV (1)
+     - 5.01 mV (1)
+   * - Trim range, 15 steps on the side used, smallest of 24 samples (sch.)
+     - 4 sigma
+     - 5.75 sigma (1)
+     - 4.22 sigma (1)
+     - 5.88 sigma (1)
+   * - Offset at 0 and 85 C of the code chosen at 27 C, 24 samples (sch.)
+     - at most 1.5 mV
+     - 1.89 (1), unmet
+     - not run
+     - not run
    * - Comparator input noise, .noise estimate (sch.)
      - at most 200 uV
      - 592, unmet
@@ -218,8 +229,8 @@ LSB (design notes).
      - 137.6 (printed)
 
 "not run" marks a row that the specification holds at the typical corner alone. (1) signoff draws
-mismatch samples at the typical corner only, so these come from ``signoff sim signoff/lavra.toml trim
---corner C --samples 24``, run once outside CI on 2026-12-23.
+mismatch samples at the typical corner only, so these come from ``make trim-corners`` (the trim bench
+with 24 samples at each corner, then ``scripts/trim_range.py``), run once outside CI on 2026-12-25.
 
 The model's codes agree with the transistors' within one code at every corner, and its analog error at the last
 decision is within 0.15, 0.18 and 0.21 fast LSB of theirs at tt, slow_cold and fast_hot, and within

@@ -141,27 +141,113 @@ while designing; its scripts were not kept.
      - trim_step_mv, offset at trim 0 without mismatch (trim, ``--samples 0``)
      - input_noise_uv (noise, an estimate)
    * - tt
-     - 0.611
-     - 264
-     - 0.90, -0.36 mV
-     - 592
+     - 0.618
+     - 271
+     - 1.65, -0.39 mV
+     - 579
    * - slow_cold
-     - 0.939
-     - 188
-     - 0.84, -0.06 mV
-     - 780
+     - 0.945
+     - 195
+     - 1.60, -0.07 mV
+     - 765
    * - fast_hot
-     - 0.44
-     - 378
-     - 1.14, -0.32 mV
-     - 569
+     - 0.443
+     - 387
+     - 2.10, -0.32 mV
+     - 558
 
-With 24 samples, ``offset_trimmed`` is at most 0.42 mV at tt, 0.39 mV at slow_cold and 0.56 mV at
-fast_hot, and the untrimmed sigma is 4.0, 4.7 and 5.1 mV (trim bench, ``--samples 24``, about 2.5
-minutes a corner on 8 cores). CI runs the samples at tt only, where signoff draws them; the other
-two corners were run once, outside CI. The trim step stays within the plan's 1.6 mV at tt and 2 mV at
-fast_hot, but 15 steps at slow_cold (12.5 mV) cover 2.7 untrimmed sigma, not the plan's 4, and the
-sigma at fast_hot is just over the plan's 5 mV. Every sample still trimmed to within the limit.
+The table is of the comparator with its 0.28 um trim units, run again on 2026-12-25. With the first
+units (0.15 um) it read 0.611, 0.939 and 0.44 ns, 264, 188 and 378 fJ, steps of 0.90, 0.84 and
+1.14 mV and 592, 780 and 569 uV: the larger units add delay within 1% and lower the noise estimate
+by 2%.
+
+The trim was first sized for one comparator at one temperature: 15 steps of 0.84 mV at slow_cold
+covered 12.5 mV, 2.7 sigma of the untrimmed offset there, so about one comparator in 400 could not be
+trimmed, and a chip of 128 columns would often carry one. Trim range and temperature, below, gives
+the present sizes and what they leave.
+
+Trim range and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim now covers at least 4 sigma at every corner. ``make trim-corners`` runs the trim bench with
+24 mismatch samples at tt, slow_cold and fast_hot (signoff draws samples at the typical corner
+only, so CI runs tt alone) and ``scripts/trim_range.py`` reads the runs; the range of a sample is its
+15 steps on the side it uses, and a corner's range is the smallest over its samples. Run on
+2026-12-25 on this comparator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step over 24 samples
+     - Untrimmed sigma
+     - Smallest range
+     - Worst trimmed offset
+   * - tt
+     - 1.53 to 1.66 mV
+     - 3.99 mV
+     - 22.9 mV, 5.75 sigma
+     - 0.74 mV
+   * - slow_cold
+     - 1.31 to 1.61 mV
+     - 4.65 mV
+     - 19.6 mV, 4.22 sigma
+     - 0.67 mV
+   * - fast_hot
+     - 1.96 to 2.12 mV
+     - 5.01 mV
+     - 29.5 mV, 5.88 sigma
+     - 0.88 mV
+
+The step on the side that moves the threshold down (units on fn, positive offsets) is smaller than
+on the other at every corner, by about 4% at tt, 10% at slow_cold and 3% at fast_hot (the samples of
+each side separate cleanly in the runs), so slow_cold's smallest range is set by that side. How the
+comparator's surroundings in the bench make the two sides differ was not isolated.
+
+- **0.25 um units on both sides** (the first resizing from 0.15 um): 15 steps covered 5.16, 3.79 and
+  5.27 sigma at tt, slow_cold and fast_hot (``make trim-corners``, 2026-12-25). slow_cold missed 4
+  sigma on the weak side alone.
+- **0.28 um units on fn and 0.25 um on fp**, to even the sides: fn now carried more junction and
+  overlap capacitance than fp, which is a systematic offset of its own with a temperature
+  coefficient. The held offset at 85 C (below) reached 2.36 mV (trim bench at tt, 24 samples),
+  against 1.25 mV for the even 0.25 um units. Kept out: the units are equal on both sides.
+- **0.28 um units on both sides**, kept: the table above.
+
+The bench also holds the code it chose at 27 C and measures it again at 0 and at 85 C at the
+typical supply, which is how a chip trims each column once and then runs; the own row
+``offset_held`` (at most 1.5 mV, 24 samples at tt) judges it. It is not met: 1.89 mV on one sample
+of 24 (sample 13, 85 C), the rest within 1.5 mV. ``trim_range.py`` gives the drift of each
+sample, its held offset less its offset at 27 C: 0.29 mV rms at 0 C and 0.64 mV rms at 85 C (about
+11 uV/C either way), at most 0.67 and 1.44 mV. Without mismatch the drift is 0.02 mV at either end (trim bench at tt, ``--samples 0``),
+so it is a mismatch term whose weight changes with temperature. A held offset is the code's residual
+at 27 C, up to half a step (0.83 mV at tt), plus the drift. With the residual even over half a step
+and the drift normal, about 5.6% of comparators exceed 1.5 mV at 85 C and 0.1% at 0 C (hand
+estimate from the rms figures above). The step cannot shrink without losing the range, so the
+drift is what must fall. Three attempts are recorded:
+
+1. **The step against the range.** The even 0.25 um units held every sample within 1.25 mV on their
+   own draws, but covered 3.79 sigma at slow_cold. A step small enough for the held offset misses
+   the range, and the range is the row that the specification gives.
+2. **Even sides.** The uneven units above added a drift of their own (2.36 mV held).
+3. **The kick's cancelling capacitors**, whose size sets how much of the clock's kick crosses the
+   mismatched mux and vref copy resistances (2 um squares landed). On copies of this comparator, at
+   tt with 24 samples (trim bench, 2026-12-25), the drift at 85 C was 0.70 mV rms with 1.5 um
+   squares, 0.61 with 1.75 um, 0.64 with 2 um and 0.98 with 2.5 um, and the worst held offset 1.62,
+   1.92, 1.89 and 2.00 mV. The drift has a flat minimum near the landed size, so the kick through
+   the resistances is not the lever; the source of the drift was not isolated further (signoff's
+   mismatch draws move with every change of a device, so quieting one group at a time is only a
+   lead).
+
+``offset_held`` stays in ``signoff/pending`` with its figure. What a chip must do instead: trim
+each column at the temperature it will run at, and trim again when the die moves by more than
+about 20 C from it. With 11 uV/C rms of drift, 20 C away the same estimate gives about one
+comparator in 16,000 over 1.5 mV (about 1% of chips of 128 columns); at 30 C, 0.3% of comparators.
+
+The held reads cost two guided searches a sample in the tt runs, in windows centred on the 27 C
+offset: about 5.5 s of the 20 s of a sample (file times of the tt sample 13 run above), so about a
+quarter more for the trim bench and for its planted fault's rerun. Nothing in the check pays for
+it; the cost is in the table of Cost of the whole check (README) and counts against
+``check_budget``.
 
 - The first comparator bench used a 2 ps time step and three copies in one deck, one of them for an
   offset search: 16 s a decision and 4 minutes for one corner (comparator bench at tt). The comparator bench now has two copies and a 10 ps
@@ -188,13 +274,14 @@ sigma at fast_hot is just over the plan's 5 mV. Every sample still trimmed to wi
   in their place bring it to 4.2 mV rms over the same samples (sensitivity runs with the samples'
   headers). 2.5 um squares lower it to 3.6 mV but move the offset without mismatch to -0.69 mV, against
   -0.36 mV for 2 um. With 24 samples the committed comparator has 4.0 mV sigma (CI run).
-- The energy per decision, drawn from the comparator's own supply, is 264 fJ at tt against the plan's
+- The energy per decision, drawn from the comparator's own supply, was 264 fJ at tt (271 fJ with the
+  0.28 um trim units) against the plan's
   100 fJ. It has not been broken down by branch yet. fast_power is still met: 104.5 uW against
   150 uW.
 - signoff notes that the whole-circuit decks' operating point converges only through ngspice's
   transient fallback, so a node may start unsettled. The decks hold rst_n low for five clock periods
   and convert nothing before the logic leaves reset; this was left as it is.
-- The noise estimate (0.59 mV at tt, 0.78 mV at slow_cold, noise bench) misses the own row's 0.2 mV.
+- The noise estimate (0.58 mV at tt, 0.76 mV at slow_cold, noise bench) misses the own row's 0.2 mV.
   The input-referred density is flat at about 11 nV/rtHz from 100 MHz to 1 GHz at tt (read from the
   noise bench's spectrum), over a 0.18 ns integration; how it splits between the pair and the
   switches was not measured. Meeting 0.2 mV needs about nine times the integration time or gm, with
@@ -758,7 +845,8 @@ still matches (``signoff run signoff/lavra_cdac.toml --only lvs`` on a patched c
 arrays carry it into every bench. Half of the most significant pair is two units short. The fault is caught by the own row
 ``fast_dnl_50ohm`` (the nominal-sample model runs with a 50 Ohm source), which reads 1.95 to 2.00 LSB
 at the three corners with the patch against 0.10 to 0.17 LSB without it (clean-clone ``.ci/run`` of
-commit a9b2684, 2026-12-24, the report's faults item and ``values.csv``). Aimed at ``fast_dnl``, as
+commit a9b2684, 2026-12-24, a commit lost before it landed whose changes were committed again
+as 5378468; the report's faults item and ``values.csv``). Aimed at ``fast_dnl``, as
 before, it read 1.93 to 2.03 LSB on all 24 model runs (clean-clone ``.ci/run`` of 0d348e8, the same
 day), but reran 24 characterisations for it in place of 3. The LVS run on the patched copy was made
 while designing.

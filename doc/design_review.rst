@@ -6,7 +6,8 @@ S1 to S3 later. The change made for S3 has not yet had a reading of its own. G1 
 the landed circuit on a clean clone; the input-path change that answers them resizes the input gate,
 the compensation and its hold switch and adds no block, and had one fresh reading of its own, whose
 findings H1 to H3 follow G6. J4 to J6 came from runs of commit 0d348e8 on a clean clone with an empty
-HOME, and from reading it. F1 to F3 came from runs of
+HOME, and from reading it. G9 came from a reading of the trim's range against the untrimmed spread
+at slow_cold and of DC runs of the core's switches over temperature. F1 to F3 came from runs of
 the built circuit on a clean clone, and their figures are from those runs. Every other figure in a
 failing case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
 *serious* where a row of the specification fails without the fix, and *minor* otherwise.
@@ -223,6 +224,19 @@ failing case below is a hand estimate, not a simulation, unless the last column 
      - The datasheet states the input slew that keeps this under 0.1 LSB (about 0.17 V/us at
        slow_cold with 1 kOhm). The reading's own run, not kept.
      - None; a moving-input bench is not built.
+   * - G9
+     - The 15 trim steps of 0.84 mV at slow_cold covered 12.6 mV, 2.7 sigma of the untrimmed offset
+       there, so about one comparator in 400 could not be trimmed within 1.5 mV. The trim row picked
+       the best code at each corner, while a chip picks one code and runs from 0 to 85 C.
+     - serious
+     - The trim units are 0.28/0.13 um on both sides: 15 steps cover 5.75, 4.22 and 5.88 sigma at tt,
+       slow_cold and fast_hot, with every sample trimmed within 0.88 mV. The trim bench holds the
+       code chosen at 27 C and measures it at 0 and 85 C for the own row ``offset_held``, which is not
+       met (1.89 mV on one of 24 samples at 85 C, drift 0.64 mV rms) after three recorded attempts;
+       the design notes say that a chip retrims within about 20 C of where it runs.
+     - ``make trim-corners`` (24 samples at each corner, 2026-12-25, ``scripts/trim_range.py``,
+       ``tests/test_trim_range.py``); rows ``offset_trimmed`` and ``offset_held``; design notes,
+       "Trim range and temperature"; ``signoff/pending`` row ``offset_held``.
    * - J4
      - The whole check cost 182 to 242 core-minutes on clean-clone runs, at least 91 minutes of wall
        time on two cores against CI's 120, before any new bench. The planted array fault reran all

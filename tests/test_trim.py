@@ -4,6 +4,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import trim  # noqa: E402
@@ -218,6 +219,58 @@ class Session(unittest.TestCase):
                 session.close()
 
 
+# The same stand-in with a flip that moves by 10 uV per C from 27 C, and the header's card first.
+HEATED = """* stand-in comparator over temperature
+.temp 27
+.temp {temperature}
+vcharge charge 0 0.6
+xcmp charge dout stand_in
+.subckt stand_in in out
+boutp outp 0 v = 50*(v(in)-0.6012-10u*(temper-27))
+routp outp 0 1k
+boutn outn 0 v = 0
+routn outn 0 1k
+bout out 0 v = v(in) > 0.6012+10u*(temper-27) ? 1.2 : 0
+rout out 0 1k
+.ends
+.tran 10p 2n
+.end
+"""
+
+
+class Temperature(unittest.TestCase):
+    def test_last_temperature_card_sets_the_run(self):
+        # known answer: 1.2 mV at 27 C, 0.93 mV at 0 C, 1.78 mV at 85 C
+        for temperature, flip in ((0, 0.93e-3), (85, 1.78e-3), (27, 1.2e-3)):
+            with tempfile.TemporaryDirectory() as folder:
+                session = trim.Session(HEATED.format(temperature=temperature), Path(folder) / "heated.sp", 1.2)
+                try:
+                    found = trim.flip_in_windows(session.decide, 1.2e-3, trim.WINDOWS)
+                finally:
+                    session.close()
+            self.assertAlmostEqual(found, flip, delta=trim.RESOLUTION / 2, msg=temperature)
+
+    def test_held_offsets_at_both_ends(self):
+        calls = []
+
+        def measure_at(code, temperature):
+            calls.append((code, temperature))
+            return {0.0: 0.4e-3, 85.0: -1.1e-3}[temperature]
+
+        self.assertEqual(trim.held_offsets(measure_at, 21), {0.0: 0.4e-3, 85.0: -1.1e-3})
+        self.assertEqual(calls, [(21, 0.0), (21, 85.0)])
+
+    def test_worst_held_in_both_orders(self):
+        self.assertAlmostEqual(trim.worst_held({0.0: 0.4e-3, 85.0: -1.1e-3}), 1.1e-3)
+        self.assertAlmostEqual(trim.worst_held({0.0: -1.1e-3, 85.0: 0.4e-3}), 1.1e-3)
+        self.assertAlmostEqual(trim.worst_held({0.0: 0.9e-3, 85.0: 0.2e-3}), 0.9e-3)
+
+    def test_missing_or_garbled_offsets_fail(self):
+        for offsets in ({}, None, {0.0: float("nan"), 85.0: 1e-3}, {0.0: None, 85.0: 1e-3}, {0.0: "1e-3"}):
+            with self.assertRaises(trim.MeasurementError, msg=repr(offsets)):
+                trim.worst_held(offsets)
+
+
 class Predicted(unittest.TestCase):
     def test_nominal_step_with_code_zero_alone(self):
         self.assertAlmostEqual(trim.predicted({0: 5e-3}, 3), 5e-3 - 3 * trim.NOMINAL_STEP)
@@ -232,26 +285,29 @@ class Predicted(unittest.TestCase):
 
 
 class Deck(unittest.TestCase):
-    def deck_with(self, cells):
+    def circuit_with(self, cells, make):
+        """make() with a run netlist that defines cells and a header beside it in the environment."""
         with tempfile.TemporaryDirectory() as folder:
             netlist = Path(folder) / "cells.spice"
             netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
-            old = {key: os.environ.get(key) for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER")}
-            os.environ.update(SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(Path(folder) / "header.spice"))
-            try:
-                return trim.deck(0, 0.0, 1e-3, 1, 1.2)
-            finally:
-                for key, value in old.items():
-                    if value is None:
-                        os.environ.pop(key, None)
-                    else:
-                        os.environ[key] = value
+            paths = {"SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(Path(folder) / "header.spice")}
+            with mock.patch.dict(os.environ, paths):
+                return make()
+
+    def deck_with(self, cells):
+        return self.circuit_with(cells, lambda: trim.deck(0, 0.0, 1e-3, 1, 1.2))
 
     def test_switch_from_the_netlist_when_it_has_one(self):
         self.assertNotIn("circuits/lavra_tgate.sp", self.deck_with(["lavra_comparator", "lavra_tgate"]))
 
     def test_switch_from_its_schematic_otherwise(self):
         self.assertIn("circuits/lavra_tgate.sp", self.deck_with(["lavra_comparator"]))
+
+    def test_temperature_card_after_the_header(self):
+        heated, plain = self.circuit_with(["lavra_comparator", "lavra_tgate"],
+                                          lambda: (trim.circuit(3, 1.2, 85.0), trim.circuit(3, 1.2)))
+        self.assertLess(heated.index("header.spice"), heated.index(".temp 85\n"))
+        self.assertNotIn(".temp", plain)
 
 
 class Main(unittest.TestCase):

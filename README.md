@@ -57,8 +57,10 @@ are in the design notes. Rows and plan budgets not yet met are in `signoff/pendi
 | startup_fast, startup_precise: first code after power-up, 8 first inputs (ext.) | at most 1 LSB | 0 | 0 | 0 |
 | fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 107.6 | 85.4 (printed, tt row) | 137.6 (printed, tt row) |
 | comparator_delay: 1 mV through the mux and an array (sch.) | at most 1.2 ns | 0.61 | 0.94 | 0.44 |
-| offset_trimmed: 24 mismatch samples, best code each (sch.) | at most 1.5 mV | 0.42 | 0.39 (1) | 0.56 (1) |
-| offset_untrimmed_sigma (reported, sch.) | none | 4.0 mV | 4.7 mV (1) | 5.1 mV (1) |
+| offset_trimmed: 24 mismatch samples, best code each (sch.) | at most 1.5 mV | 0.74 (1) | 0.67 (1) | 0.88 (1) |
+| offset_untrimmed_sigma (reported, sch.) | none | 3.99 mV (1) | 4.65 mV (1) | 5.01 mV (1) |
+| Trim range, 15 steps on the side used, smallest of 24 samples (sch.) | 4 sigma | 5.75 sigma (1) | 4.22 sigma (1) | 5.88 sigma (1) |
+| offset_held (own row): code chosen at 27 C, held at 0 and 85 C, 24 samples (sch.) | at most 1.5 mV | 1.89 (1), **unmet** | not run (tt row) | not run (tt row) |
 | comparator_noise (own row, .noise estimate, sch.) | at most 200 uV | 592, **unmet** | 780, **unmet** | 569, **unmet** |
 | array_fast_dnl: each array's switched weights, 8 mismatch samples (ext.) | at most 0.5 LSB | 0.17 worst | not run (tt row) | not run (tt row) |
 | lavra_cdac DRC, LVS, own rules (LU.b, wide-line space, port labels) | zero, match | 0, match, 0 | | |
@@ -76,8 +78,9 @@ are in the design notes. Rows and plan budgets not yet met are in `signoff/pendi
 | Largest comparator input before the last precise decision | none | 5.1 mV | 4.3 mV | 5.0 mV |
 | Plate extremes, fast bench | none | -0.010 to 1.219 V | -0.007 to 1.088 V | -0.013 to 1.331 V |
 
-(1) `signoff sim signoff/lavra.toml trim --corner C --samples 24`, run once outside CI on 2026-12-23:
-signoff draws mismatch samples at the typical corner only.
+(1) `make trim-corners` (`signoff sim signoff/lavra.toml trim --corner C --samples 24` at each corner,
+then `scripts/trim_range.py`), run once outside CI on 2026-12-25 on the comparator with 0.28 um trim
+units: signoff draws mismatch samples at the typical corner only.
 
 The systematic offset of the fast bench is read from the whole circuit's own decisions: it lies above
 the largest comparator input decided 0 and below the smallest decided 1, and the line gives the middle
@@ -99,7 +102,7 @@ The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arra
 | clk | in | 200 MHz in fast mode, 100 MHz in precise mode (250 MHz stretch) |
 | rst_n | in | Asynchronous assert, synchronous release; hold low for at least four falling edges, and for 300 ns after power-up before a precise conversion |
 | mode | in | 0 fast, 1 precise; applied at the next frame boundary |
-| trim[4:0] | in | Comparator trim, sign-magnitude: trim[3:0] the magnitude (0 adds nothing), trim[4] low moves the threshold down and high moves it up; 0.84 to 1.14 mV a step from slow_cold to fast_hot (trim bench, design notes) |
+| trim[4:0] | in | Comparator trim, sign-magnitude: trim[3:0] the magnitude (0 adds nothing), trim[4] low moves the threshold down and high moves it up; 1.31 to 2.12 mV a step from slow_cold to fast_hot over 24 mismatch samples (`make trim-corners`, design notes); a code chosen at one temperature is good for about 20 C either side, so trim at the operating temperature and again after a larger move (design notes, Trim range and temperature) |
 | code[7:0] | out | Fast mode uses code[6:0] with code[7] low |
 | valid | out | High for one clock cycle with each new code |
 | half | out | Half that produced the code in fast mode, 0 in precise mode |
