@@ -139,7 +139,9 @@ runs the input gate's bench at the three corners, and `make crossings` runs the 
 of the supply, temperature and process ranges (results in the design notes). `make budget`
 characterises the model at the nominal sample at tt, slow_cold, fast_hot, ss 1.08 V 85 C and
 ff 1.08 V 85 C with a 1 kOhm and a 50 Ohm source, and writes the error at fast codes 1 and 126 from
-each cause into `build/budget/budget.txt` (about 15 minutes). The whole-circuit decks take the source
+each cause into `build/budget/budget.txt` (about 15 minutes). `make trim-corners` runs the trim bench with 24
+mismatch samples at tt, slow_cold and fast_hot and prints each corner's range in untrimmed sigma and
+the drift of the code chosen at 27 C (`scripts/trim_range.py`; about 17 minutes on 3 cores). The whole-circuit decks take the source
 resistance as `rsource` (`signoff sim signoff/lavra.toml fast --corner tt --at rsource=50`).
 
 The real-number model and its drivers build with `make all` into `build/model/` (their use is in
@@ -230,7 +232,7 @@ new row `fast_dnl_50ohm` (0.10, 0.10 and 0.17 LSB at tt, slow_cold and fast_hot)
 | model/ | the real-number model of the IP and its drivers (transitions, known inputs, sine) |
 | flow/ | the stock OpenROAD flow's configuration, SDC and timing script for lavra_ctrl |
 | benches/ | ngspice decks, the co-simulation wrapper and bridges, the stimulus generator and post scripts |
-| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration, the error budget, the datasheet's plots, the recorder of CPU time by run (`cputime.py`) |
+| scripts/ | the CI stages, the layout script of the arrays, the project's own rule checks, the crossings configuration, the error budget, the datasheet's plots, the recorder of CPU time by run (`cputime.py`), the trim's range over the corners (`trim_range.py`) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | the project's tests, the logic bench and reset test (rtl/), known inputs (cases/) and planted faults (faults/) |
 | doc/ | architecture, design review, design notes, the datasheet with its plots, and the layout picture |
