@@ -10,9 +10,9 @@ not swept: the side from the sign at code 0, the magnitude by false position, th
 Prints trim_step_mv (mean step on the side used, when code 15 of it was measured), trim_code,
 trim_evaluations, offset_untrimmed_mv (signed, code 0) and offset_trimmed_mv (magnitude at the
 best code). At the 27 C corner it also prints offset_chosen_mv, the chosen code's offset there
-(signed), offset_held_0c_mv and offset_held_85c_mv (signed), the offsets of that code at both ends of
-the temperature range at the corner's supply, and offset_held_mv, the larger magnitude. Exits 1 when a simulation fails or its output is cut short or
-garbled.
+(signed), offset_held_0c_mv and offset_held_85c_mv (signed), the offsets of that code at both ends
+of the temperature range at the corner's supply, and offset_held_mv, the larger magnitude. Exits 1
+when a simulation fails or its output is cut short or garbled.
 """
 import math
 import os
@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RESOLUTION = 40e-6  # V, widest last bracket of a search: 1/37 of the 1.5 mV limit
 WINDOWS = (2e-3, 12e-3, 160e-3)  # V, half-widths tried in turn around the predicted offset
 UNTRIMMED_WINDOWS = (24e-3, 160e-3)  # V, half-widths at code 0, four sigma of the pair first
-NOMINAL_STEP = 1.47e-3  # V per trim magnitude step at tt, predicts code 15 from code 0
+NOMINAL_STEP = 1.47e-3  # V per trim magnitude step, predicts code 15 from code 0; 0.25 um units at tt
 BENCH_CELLS = ("sg13g2_buf_4", "sg13g2_buf_1")
 
 

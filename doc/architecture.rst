@@ -104,8 +104,9 @@ samples (design notes).
 
 The trim injects a fixed fraction of vdda: each enabled bit's kit NOR3 falls with the clock's rising
 edge and pulls on fn (trim4 low, the threshold moves down) or fp (trim4 high, it moves up) through
-the overlap and junction of binary-weighted groups of minimum NMOS held off. The step is 0.84 to
-1.14 mV from slow_cold to fast_hot (design notes).
+the overlap and junction of binary-weighted groups of 0.28/0.13 um NMOS held off. The step is 1.31
+to 2.12 mV from slow_cold to fast_hot over 24 mismatch samples, so 15 steps cover at least 4.2 sigma
+of the untrimmed offset at every corner (design notes, Trim range and temperature).
 
 Timing
 ------

@@ -9,9 +9,9 @@ side of a pseudo-differential conversion, and 8-bit codes come at 6.25 MS/s from
 Full scale is vdda in both modes, and the only correction is the comparator's 5-bit offset trim on
 pins.
 
-Unless a figure says otherwise it comes from one run of ``make check`` on 2026-12-24 (both
-configurations, ``values.csv`` of 05:31 UTC), read from ``build/signoff/lavra/spec/values.csv`` and
-the benches' logs. A clean-clone ``.ci/run`` of the same day gave the same ``values.csv``. Each figure is marked by what was simulated:
+Unless a figure says otherwise it comes from one clean-clone ``.ci/run`` of commit 89eb6ba on
+2026-12-25 (both configurations), read from ``build/signoff/lavra/spec/values.csv`` and the benches'
+logs. Each figure is marked by what was simulated:
 
 - *ext.*: the whole circuit in ngspice with the arrays and their drivers as extracted from the layout,
   and the comparator, the switches and the kit cells from their schematics;
@@ -107,7 +107,7 @@ Results
 
 Rows of the specification, at the three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Model rows are the worst of 8 mismatch
-samples at each corner, from one clean-clone run of the project's check on 2026-12-24 (commit 8bf02c4).
+samples at each corner, from the same clean-clone run of commit 89eb6ba.
 The analog error is the comparator input just before the last decision, referred to the input through
 the plate's characterised sampled-to-total capacitance, against its ideal value, in LSB of the mode,
 and shows the margin that a code error of 1 hides. The source is 1 kOhm; with 50 Ohm every code is
@@ -130,7 +130,7 @@ LSB (design notes).
    * - Fast analog error, same run (ext.)
      - at most 0.5 LSB
      - 0.10
-     - 0.33
+     - 0.34
      - 0.38
    * - Precise code error, 8 inputs, 100 MHz (ext.)
      - at most 1 LSB
@@ -139,8 +139,8 @@ LSB (design notes).
      - 1
    * - Precise analog error, same run (ext.)
      - at most 0.5 LSB
-     - 0.41
-     - 0.44
+     - 0.40
+     - 0.45
      - 1.34, unmet
    * - Mode changes, fast to precise to fast (ext.)
      - at most 1 LSB
@@ -159,34 +159,34 @@ LSB (design notes).
      - 0
    * - Fast DNL (model)
      - at most 0.5 LSB
-     - 0.19
-     - 0.14
-     - 0.22
+     - 0.17
+     - 0.15
+     - 0.18
    * - Fast INL against full scale (model)
      - at most 0.5 LSB
-     - 0.29
-     - 0.71, unmet
-     - 0.52, unmet
+     - 0.26
+     - 0.77, unmet
+     - 0.50
    * - Fast INL with a 50 Ohm source, nominal sample (model)
      - at most 0.5 LSB
-     - 0.26
-     - 0.54, unmet
+     - 0.27
+     - 0.55, unmet
      - 0.35
    * - Precise DNL (model)
      - at most 1 LSB
-     - 0.37
-     - 0.25
-     - 0.23
+     - 0.27
+     - 0.26
+     - 0.27
    * - Precise INL against full scale, reported (model)
      - none
-     - 0.62
-     - 1.43
-     - 1.34
+     - 0.73
+     - 1.80
+     - 1.33
    * - Model against transistors, fast codes (model, ext.)
      - at most 1 LSB
      - 0
      - 1
-     - 0
+     - 1
    * - Model against transistors, precise codes (model, ext.)
      - at most 1 LSB
      - 1
@@ -194,8 +194,8 @@ LSB (design notes).
      - 0
    * - Comparator delay at 1 mV through the mux (sch.)
      - at most 1.2 ns
-     - 0.61
-     - 0.94
+     - 0.62
+     - 0.95
      - 0.44
    * - Comparator offset at the best trim code, 24 samples (sch.)
      - at most 1.5 mV
@@ -219,26 +219,28 @@ LSB (design notes).
      - not run
    * - Comparator input noise, .noise estimate (sch.)
      - at most 200 uV
-     - 592, unmet
-     - 780, unmet
-     - 569, unmet
+     - 579, unmet
+     - 765, unmet
+     - 558, unmet
    * - Analog power, fast mode at 200 MHz (ext.)
      - at most 150 uW
-     - 107.6
-     - 85.4 (printed)
-     - 137.6 (printed)
+     - 108.9
+     - 86.3 (printed)
+     - 139.3 (printed)
 
 "not run" marks a row that the specification holds at the typical corner alone. (1) signoff draws
 mismatch samples at the typical corner only, so these come from ``make trim-corners`` (the trim bench
 with 24 samples at each corner, then ``scripts/trim_range.py``), run once outside CI on 2026-12-25.
 
 The model's codes agree with the transistors' within one code at every corner, and its analog error at the last
-decision is within 0.15, 0.18 and 0.21 fast LSB of theirs at tt, slow_cold and fast_hot, and within
-0.32, 0.72 and 0.37 precise LSB (post logs of the fast and precise runs). The rows not met are listed
+decision is within 0.15, 0.19 and 0.21 fast LSB of theirs at tt, slow_cold and fast_hot, and within
+0.28, 0.82 and 0.29 precise LSB (post logs of the fast and precise runs). The rows not met are listed
 in ``signoff/pending`` with their attempts. The fast INL and both analog errors come from one cause:
 the plate's non-switched part is MOS capacitance and channel charge, which moves by about 1.2 units
 against the MIM units and compensation between slow_cold and fast_hot, and by up to 0.35 unit more with
-the source; the compensation is centred on both corners and both sources.
+the source; the compensation is centred on both corners and both sources. The model rows also carry
+the comparator's offset left after trim, up to half a trim step (0.8 mV, about 0.09 fast LSB; design
+notes, Trim range and temperature).
 
 The logic, ``lavra_ctrl``, passes its self-checking bench around the model (0 failures in 81350
 checks) and the reset test in Icarus (0 unknown outputs). Through the kit's stock OpenROAD flow at
@@ -262,7 +264,7 @@ worst INL, each at its worst sample.
 
 Both ends of the fast transfer bend the same way at every corner, which is the injection's
 curvature (0.11 to 0.24 LSB at the ends at the nominal sample, ``make budget``), while the slope
-between them turns with the corner. The precise INL, in its own smaller LSB, is 2 to 2.6 times the
+between them turns with the corner. The precise INL, in its own smaller LSB, is 2.3 to 2.8 times the
 fast one and is reported only.
 
 Codes against the transistors
@@ -271,8 +273,8 @@ Codes against the transistors
 The fast and precise benches convert their known inputs on the whole circuit, and their post
 scripts convert the same inputs with the model, characterised on the run's own netlist and corner at
 trim 0 as the benches run. The plots give the code error of both at every corner. The model's own
-code error reaches 2 once, at 0.0059 of vdda in precise mode at slow_cold (code 3, where the
-transistors give 2), and stays within one code of the transistors' there too.
+code error stays within one code at every corner (codes 2 and 0 for the precise input at 0.0059 of
+vdda at slow_cold and fast_hot, whose ideal code is 1), and within one code of the transistors'.
 
 .. image:: datasheet/codes_fast.png
 
@@ -295,177 +297,177 @@ precise runs):
      - A
      - 1
      - 1
-     - +0.19
+     - +0.05
      - 1
-     - +0.19
+     - +0.06
    * - 0.988281
      - B
      - 126
      - 126
-     - +0.12
+     - +0.03
      - 126
-     - +0.13
+     - +0.02
    * - 0.502344
      - A
      - 64
      - 64
-     - -0.01
+     - -0.07
      - 64
-     - -0.05
+     - -0.06
    * - 0.497656
      - B
      - 63
      - 63
-     - -0.09
+     - -0.03
      - 63
-     - -0.09
+     - -0.04
    * - 0.247656
      - A
      - 31
      - 31
-     - -0.08
+     - -0.09
      - 31
-     - +0.01
+     - -0.05
    * - 0.752344
      - B
      - 96
      - 96
-     - +0.05
+     - -0.02
      - 96
-     - +0.01
+     - +0.00
    * - 0.747656
      - A
      - 95
      - 95
-     - -0.17
+     - -0.07
      - 95
-     - -0.18
+     - -0.08
    * - 0.252344
      - B
      - 32
      - 32
-     - +0.14
+     - +0.07
      - 32
-     - +0.04
+     - +0.02
    * - 0.003906
      - A
      - 0
      - 0
-     - +0.07
+     - -0.10
      - 0
-     - +0.28
+     - +0.06
    * - 0.996094
      - B
      - 127
      - 127
-     - +0.03
+     - +0.04
      - 127
-     - +0.05
+     - +0.02
    * - 0.877344
      - A
      - 112
      - 112
-     - +0.11
+     - +0.10
      - 112
-     - +0.01
+     - +0.06
    * - 0.127344
      - B
      - 16
      - 16
-     - +0.10
+     - +0.01
      - 16
-     - +0.06
+     - -0.01
    * - 0.372656
      - A
      - 47
      - 47
-     - -0.05
-     - 47
      - -0.03
+     - 47
+     - -0.01
    * - 0.627344
      - B
      - 80
      - 80
-     - -0.02
+     - -0.08
      - 80
-     - -0.04
+     - -0.07
    * - 0.784766
      - A
      - 100
      - 100
-     - +0.02
+     - +0.01
      - 100
-     - -0.05
+     - -0.01
    * - 0.215234
      - B
      - 27
      - 27
-     - -0.03
+     - +0.00
      - 27
-     - -0.07
+     - -0.04
    * - 0.005859 (precise)
      - A
      - 1
+     - 0
+     - -0.40
      - 1
-     - -0.19
-     - 1
-     - +0.24
+     - -0.12
    * - 0.994141 (precise)
      - A
      - 254
      - 254
-     - +0.15
+     - +0.21
      - 254
-     - -0.01
+     - +0.01
    * - 0.498828 (precise)
      - A
      - 127
      - 127
-     - -0.17
+     - -0.12
      - 127
-     - -0.06
+     - -0.10
    * - 0.501172 (precise)
      - A
      - 128
      - 127
-     - -0.23
+     - -0.12
      - 128
-     - -0.33
+     - -0.35
    * - 0.248828 (precise)
      - A
      - 63
      - 63
-     - -0.15
+     - -0.23
      - 63
-     - +0.07
+     - -0.18
    * - 0.751172 (precise)
      - A
      - 192
      - 191
-     - -0.38
+     - -0.20
      - 192
-     - -0.30
+     - -0.19
    * - 0.146289 (precise)
      - A
      - 37
+     - 36
+     - -0.34
      - 37
-     - -0.18
-     - 37
-     - +0.06
+     - -0.20
    * - 0.865430 (precise)
      - A
      - 221
      - 221
-     - -0.26
+     - -0.14
      - 221
-     - -0.40
+     - -0.24
 
 Dynamic performance
 -------------------
 
 A coherent sine of 101 cycles in 1024 samples, 0.99 of full scale, through the model at tt with its
 noise on gives the spectra below. ngspice's devices are silent in a transient, so the noise is the
-comparator's input-referred .noise estimate (592 uV rms at tt), drawn as a seeded Gaussian at each
+comparator's input-referred .noise estimate (579 uV rms at tt), drawn as a seeded Gaussian at each
 decision, and the figures are estimates. The spectra come from the parameters of the fast bench's run
 at tt, in both modes.
 
@@ -476,11 +478,11 @@ at tt, in both modes.
      - SNDR
      - ENOB
    * - fast, 25 MS/s
-     - 43.0 dB
-     - 6.86 bits
+     - 43.5 dB
+     - 6.93 bits
    * - precise, 6.25 MS/s
-     - 47.9 dB
-     - 7.67 bits
+     - 48.9 dB
+     - 7.83 bits
 
 .. image:: datasheet/spectrum_fast.png
 
@@ -489,9 +491,9 @@ at tt, in both modes.
 Power and area
 --------------
 
-The analog supply takes 107.8 uW in fast mode at 200 MHz and tt (ext.), which is 4.31 pJ per
-conversion at 25 MS/s and a Walden figure of merit of 37 fJ per conversion step with the model's
-fast ENOB of 6.86. The logic's supply is not in this figure.
+The analog supply takes 108.9 uW in fast mode at 200 MHz and tt (ext.), which is 4.36 pJ per
+conversion at 25 MS/s and a Walden figure of merit of 35.7 fJ per conversion step with the model's
+fast ENOB of 6.93 (``doc/datasheet/figures.txt``). The logic's supply is not in this figure.
 
 .. list-table::
    :header-rows: 1

@@ -212,6 +212,9 @@ comparator's surroundings in the bench make the two sides differ was not isolate
   coefficient. The held offset at 85 C (below) reached 2.36 mV (trim bench at tt, 24 samples),
   against 1.25 mV for the even 0.25 um units. Kept out: the units are equal on both sides.
 - **0.28 um units on both sides**, kept: the table above.
+- The planted fault ``trim_side_inverted`` still applied to the resized comparator, but only with
+  fuzz, since its context held the injectors' old comment; its context is now the present text
+  (``git apply --check``), with the same change of the decode.
 
 The bench also holds the code it chose at 27 C and measures it again at 0 and at 85 C at the
 typical supply, which is how a chip trims each column once and then runs; the own row
@@ -243,18 +246,28 @@ each column at the temperature it will run at, and trim again when the die moves
 about 20 C from it. With 11 uV/C rms of drift, 20 C away the same estimate gives about one
 comparator in 16,000 over 1.5 mV (about 1% of chips of 128 columns); at 30 C, 0.3% of comparators.
 
+The coarser step has a cost elsewhere: the model rows carry the comparator's offset left after
+trim, up to half a step, and the INL against full scale takes it at the ends. On the clean-clone
+run of 89eb6ba, ``fast_inl`` at slow_cold reads 0.34 to 0.77 LSB over its 8 samples (3 over 0.5)
+against 0.32 to 0.69 (2 over) with the 0.15 um units (clean-clone run of 5397a1e); sample 4 went
+from 0.65 to 0.77 LSB as its code went from 17 (+0.18 mV left) to 0 (-0.70 mV left). fast_hot's
+worst fell from 0.51 to 0.50, and tt's rose from 0.23 to 0.26. ``fast_inl`` was already unmet at
+slow_cold and stays listed.
+
 The held reads cost two guided searches a sample in the tt runs, in windows centred on the 27 C
-offset: about 5.5 s of the 20 s of a sample (file times of the tt sample 13 run above), so about a
-quarter more for the trim bench and for its planted fault's rerun. Nothing in the check pays for
-it; the cost is in the table of Cost of the whole check (README) and counts against
-``check_budget``.
+offset: 142 s of the trim bench's 568 s and 119 s of its planted fault's 633 s on the 8-core
+clean-clone run of 89eb6ba (``cputime.py table --decks``), 4.4 core-minutes in all. Nothing in the
+check pays for it; it counts against ``check_budget`` (Cost of the whole check).
 
 - The first comparator bench used a 2 ps time step and three copies in one deck, one of them for an
   offset search: 16 s a decision and 4 minutes for one corner (comparator bench at tt). The comparator bench now has two copies and a 10 ps
   step (6 s), and the trim search runs a bisection of decisions alone, 2 ns each, from a window
   around the offset that the measured codes predict.
 - The first trim unit, a 0.3 um injector, gave a 2.2 mV step and a range of 33 mV (trim bench at tt,
-  ``--samples 0``), over the plan's 1.6 mV. It is now a minimum device: 0.9 mV at tt.
+  ``--samples 0``), over the plan's 1.6 mV. A minimum device then gave 0.9 mV at tt, too little
+  range at slow_cold; the unit is now 0.28 um, 1.65 mV at tt and 2.10 mV at fast_hot at the nominal
+  sample, 3% and 5% over the plan's 1.6 and 2 mV, with ``offset_trimmed`` met (Trim range and
+  temperature).
 - The untrimmed sigma first read 15 mV on 8 samples (trim bench at tt, ``--samples 8``), against a
   plan of 5 mV. Quieting one group of devices at a time with the kit's ``mm_ok=0`` (sensitivity runs)
   pointed at the bench's switches; since quieting a group may shift the draws of the others, this
@@ -1588,15 +1601,32 @@ Tried or weighed and not kept, on copies while designing:
   keep both.
 
 The clean-clone runs of a9b2684 took 216.5 core-minutes in 35.6 minutes on 8 cores and 207.2
-core-minutes in 112.4 minutes on two (``taskset -c 0,1``), against 242.4 core-minutes for 0d348e8,
-and every row, figure and fault read as on 0d348e8 but those named above. Where the 100
-core-minutes are not reached: on the 8-core run of a9b2684 the 24 model runs took 63
-core-minutes (158 s each), the whole-circuit benches 99 (start-up 34, fast 31 with their post
-scripts, precise 28, modes 6), the trim bench and its fault 32, and the 50 Ohm model runs and the
-array fault 14. Each is a run of a row at the corners and samples that the row names, already at
-reltol 1e-3 and a 100 ps step, and the device evaluation of the kit's PSP models sets the cost of
-each. What is left is fewer runs, which the locked rows fix, or a cheaper characterisation, which
-moves the model's figures.
+core-minutes in 112.4 minutes on two (``taskset -c 0,1``), against 242.4 core-minutes for 0d348e8.
+With the second and third attempts, 5397a1e took 137.2 core-minutes in 73.3 minutes on two cores
+(with trim runs on three other cores alongside), and 89eb6ba, which adds the held reads of
+``offset_held`` and the resized trim (Trim range and temperature), 146.5 core-minutes in 23.6
+minutes on 8 cores and 139.5 core-minutes in 75.4 minutes on two, with nothing else running
+(README, Cost of the whole check). The model's figures moved with the capacitance read (the tables
+above); the values of 5397a1e's run against a9b2684's were not compared row by row. Against
+5397a1e's, 89eb6ba's ``values.csv`` moved by more than 0.0005 or 0.05% in the comparator's delay (up
+to 1%) and noise (down 2%), the trim rows, ``fast_inl`` (Trim range and temperature),
+``fast_power`` (107.5 to 108.9 uW), ``model_agrees_fast`` at fast_hot (0 to 1 LSB), and the fast and
+precise analog errors and ``fast_inl_50ohm`` by at most 0.005 LSB; the faults were caught as before.
+Where the 100 core-minutes
+are not reached: on the two-core run of 89eb6ba the 24 model runs took 37 core-minutes (93 s
+each), the whole-circuit benches 66 (start-up 23, fast 21 with their post scripts, precise 17, modes
+4), the trim bench and its fault 20, and the 50 Ohm model runs and the array fault 10. Each is a run of a row at the corners and
+samples that the row names, and the device evaluation of the kit's PSP models sets the cost of
+each: the fast core deck spent 28.7 of its 31.9 s loading the PSP devices. What is left is fewer
+runs, which the locked rows fix, or a cheaper characterisation, which moves the model's figures.
+
+The two-core run took 75.4 minutes, 0.4 over the 75 of the budget; the held reads of
+``offset_held`` added about 2 of them. The nearest saving seen in its records is the search at trim
+code 15 with only code 0 known: its prediction takes the step of the 0.25 um units (``NOMINAL_STEP``
+in ``benches/trim.py``, 1.47 mV) where the kept units step 1.31 to 2.12 mV, so its first 2 mV window
+often misses and the 12 mV one follows. Those searches took 4.9 s on average in the trim bench and
+6.5 s in the model bench, against 3.0 s for the trim bench's other codes (``table --decks``), about
+130 core-seconds over the run. It was not changed in this run's commit.
 
 User time is not repeatable here to better than about a third under eight-way load: commits 8bf02c4
 and 0d348e8 differ only in documents and took 182 and 242 core-minutes on two clean-clone runs, in

@@ -243,20 +243,23 @@ failing case below is a hand estimate, not a simulation, unless the last column 
        24 model characterisations.
      - serious
      - The array fault is caught by the own row ``fast_dnl_50ohm`` (3 characterisations), the trim
-       search seeks the sign change by false position (114 codes in place of 150 over 24 samples),
-       and the start-up runs stop half a period after their code. The whole check still costs more
-       than 100 core-minutes and takes more than 75 minutes on two cores (README, design notes, Cost
-       of the whole check), and stands in ``signoff/pending`` as ``check_budget``.
-     - Clean-clone ``.ci/run`` of a9b2684 on 8 cores and, with ``taskset -c 0,1``, on two; faults item
-       of ``signoff/lavra.toml``; ``tests/test_cputime.py``.
+       search seeks the sign change by false position and each offset in one ngspice process, the
+       capacitances are read through a charge probe, the decks' step grows where the circuit is
+       quiet, and the start-up runs stop half a period after their code. The whole check still
+       costs more than 100 core-minutes (139.5 on two cores, 146.5 on eight) and takes 75.4 minutes
+       on two cores, 0.4 over the budget (README, design notes, Cost of the whole check), and stands
+       in ``signoff/pending`` as ``check_budget``.
+     - Clean-clone ``.ci/run`` of 89eb6ba on 8 cores and, with ``taskset -c 0,1``, on two (and of
+       a9b2684, a commit lost before it landed whose changes were committed again as 5378468, and
+       5397a1e before it); faults item of ``signoff/lavra.toml``; ``tests/test_cputime.py``.
    * - J5
      - With ``PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, ``.ci/run`` stopped on its first
        line: Debian's Python 3.13 refuses ``pip install`` as an externally managed environment.
      - minor
      - The packages go into a virtual environment under ``build/``, which sees the interpreter's own
        packages, and only those it lacks are installed.
-     - The two-core clean-clone run of a9b2684 with ``/usr/bin/python3`` first on PATH; the 8-core run
-       with pyenv's Python 3.11 first.
+     - The clean-clone runs of 89eb6ba with ``/usr/bin/python3`` first on PATH, on two and on 8
+       cores; the 8-core run of a9b2684 with pyenv's Python 3.11 first.
    * - J6
      - The trim, check and delay decks included ``circuits/lavra_tgate.sp`` after the run's netlist,
        so ngspice warned of a redefinition, and a netlist included the other way round would have

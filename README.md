@@ -37,7 +37,7 @@ compensation and the kit cells around them are schematic with estimated wire loa
 figure below is from transistors with the extracted arrays (marked *ext.*); comparator figures are from
 the schematic (*sch.*), and the linearity rows from the real-number model (*model*), the worst of 8
 mismatch samples at each corner. Unless a line says otherwise the figures come from one clean-clone
-`.ci/run` of commit 8bf02c4 on 2026-12-24 (25.3 minutes and 182 core-minutes on 8 cores; `lavra_cdac`
+`.ci/run` of commit 89eb6ba on 2026-12-25 (23.6 minutes and 146.5 core-minutes on 8 cores; `lavra_cdac`
 SIGNOFF PASS, `lavra` SIGNOFF OPEN), read from `build/signoff/*/spec/table.md`, `values.csv` and the
 benches' logs. signoff's table calls the whole-circuit rows "met on the
 schematic", since the configuration is of kind models, but each run's netlist holds the extracted
@@ -49,34 +49,35 @@ are in the design notes. Rows and plan budgets not yet met are in `signoff/pendi
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | fast_codes: largest code error, 16 inputs, 200 MHz (ext.) | at most 1 LSB | 0 | 1 | 1 |
-| fast_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.10 | 0.33 | 0.38 |
+| fast_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.10 | 0.34 | 0.38 |
 | precise_codes: largest code error, 8 inputs, 100 MHz (ext.) | at most 1 LSB | 1 | 1 | 1 |
-| precise_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.41 | 0.44 | 1.34, **unmet** |
+| precise_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.40 | 0.45 | 1.34, **unmet** |
 | modes_typical: fast, precise, fast, with the mode changes (ext.) | at most 1 LSB | 1 | not run (tt row) | not run (tt row) |
 | fast_codes_250 (stretch): 16 inputs, 250 MHz (ext.) | at most 1 LSB | 0 (analog 0.13) | not run (tt row) | not run (tt row) |
 | startup_fast, startup_precise: first code after power-up, 8 first inputs (ext.) | at most 1 LSB | 0 | 0 | 0 |
-| fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 107.6 | 85.4 (printed, tt row) | 137.6 (printed, tt row) |
-| comparator_delay: 1 mV through the mux and an array (sch.) | at most 1.2 ns | 0.61 | 0.94 | 0.44 |
-| offset_trimmed: 24 mismatch samples, best code each (sch.) | at most 1.5 mV | 0.74 (1) | 0.67 (1) | 0.88 (1) |
-| offset_untrimmed_sigma (reported, sch.) | none | 3.99 mV (1) | 4.65 mV (1) | 5.01 mV (1) |
+| fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 108.9 | 86.3 (printed, tt row) | 139.3 (printed, tt row) |
+| comparator_delay: 1 mV through the mux and an array (sch.) | at most 1.2 ns | 0.62 | 0.95 | 0.44 |
+| offset_trimmed: 24 mismatch samples, best code each (sch.) | at most 1.5 mV | 0.74 | 0.67 (1) | 0.88 (1) |
+| offset_untrimmed_sigma (reported, sch.) | none | 3.99 mV | 4.65 mV (1) | 5.01 mV (1) |
 | Trim range, 15 steps on the side used, smallest of 24 samples (sch.) | 4 sigma | 5.75 sigma (1) | 4.22 sigma (1) | 5.88 sigma (1) |
-| offset_held (own row): code chosen at 27 C, held at 0 and 85 C, 24 samples (sch.) | at most 1.5 mV | 1.89 (1), **unmet** | not run (tt row) | not run (tt row) |
-| comparator_noise (own row, .noise estimate, sch.) | at most 200 uV | 592, **unmet** | 780, **unmet** | 569, **unmet** |
+| offset_held (own row): code chosen at 27 C, held at 0 and 85 C, 24 samples (sch.) | at most 1.5 mV | 1.89, **unmet** | not run (tt row) | not run (tt row) |
+| comparator_noise (own row, .noise estimate, sch.) | at most 200 uV | 579, **unmet** | 765, **unmet** | 558, **unmet** |
 | array_fast_dnl: each array's switched weights, 8 mismatch samples (ext.) | at most 0.5 LSB | 0.17 worst | not run (tt row) | not run (tt row) |
 | lavra_cdac DRC, LVS, own rules (LU.b, wide-line space, port labels) | zero, match | 0, match, 0 | | |
-| fast_dnl: model, capacitor and comparator mismatch | at most 0.5 LSB | 0.19 | 0.14 | 0.22 |
-| fast_inl: against full scale, same runs | at most 0.5 LSB | 0.29 | 0.71, **unmet** | 0.52, **unmet** |
-| fast_inl_50ohm: model characterised with a 50 Ohm source, nominal sample | at most 0.5 LSB | 0.26 | 0.54, **unmet** | 0.35 |
-| precise_dnl: same runs | at most 1 LSB | 0.37 | 0.25 | 0.23 |
-| model_agrees_fast: model codes against the fast run's (analog error apart) | at most 1 LSB | 0 (0.15) | 1 (0.18) | 0 (0.21) |
-| model_agrees_precise: model codes against the precise run's (analog error apart) | at most 1 LSB | 1 (0.32) | 1 (0.72) | 0 (0.37) |
+| fast_dnl: model, capacitor and comparator mismatch | at most 0.5 LSB | 0.17 | 0.15 | 0.18 |
+| fast_inl: against full scale, same runs | at most 0.5 LSB | 0.26 | 0.77, **unmet** | 0.50 |
+| fast_inl_50ohm: model characterised with a 50 Ohm source, nominal sample | at most 0.5 LSB | 0.27 | 0.55, **unmet** | 0.35 |
+| fast_dnl_50ohm (own row, the array fault's): same runs | at most 0.5 LSB | 0.12 | 0.11 | 0.13 |
+| precise_dnl: same runs | at most 1 LSB | 0.27 | 0.26 | 0.27 |
+| model_agrees_fast: model codes against the fast run's (analog error apart) | at most 1 LSB | 0 (0.15) | 1 (0.19) | 1 (0.21) |
+| model_agrees_precise: model codes against the precise run's (analog error apart) | at most 1 LSB | 1 (0.28) | 1 (0.82) | 0 (0.29) |
 | logic_bench: failed checks of 81350, around the model | 0 | 0 | | |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | |
 | flow_violations, flow_setup_slack, flow_hold_slack: stock flow, slow and fast Liberty, 5% derate | 0, at least 0 ns | 0, 0.546 ns, 0.120 ns | | |
 | flow_setup_slack_250 (own stretch row) | at least 0 ns | 0.046 ns | | |
-| Systematic offset at trim 0, fast bench (bracket width) | none | -1.05 mV (3.57) | 0.70 mV (-1.04) | -0.24 mV (0.18) |
+| Systematic offset at trim 0, fast bench (bracket width) | none | -1.09 mV (3.44) | -0.49 mV (-2.80) | -0.23 mV (0.16) |
 | Largest comparator input before the last precise decision | none | 5.1 mV | 4.3 mV | 5.0 mV |
-| Plate extremes, fast bench | none | -0.010 to 1.219 V | -0.007 to 1.088 V | -0.013 to 1.331 V |
+| Plate extremes, fast bench | none | -0.010 to 1.219 V | -0.007 to 1.087 V | -0.013 to 1.331 V |
 
 (1) `make trim-corners` (`signoff sim signoff/lavra.toml trim --corner C --samples 24` at each corner,
 then `scripts/trim_range.py`), run once outside CI on 2026-12-25 on the comparator with 0.28 um trim
@@ -85,7 +86,7 @@ units: signoff draws mismatch samples at the typical corner only.
 The systematic offset of the fast bench is read from the whole circuit's own decisions: it lies above
 the largest comparator input decided 0 and below the smallest decided 1, and the line gives the middle
 of that bracket and its width. A negative width means that no single threshold explains every
-decision. At slow_cold it is -6.15 mV, because the input is read just before the rising edge and the
+decision. At slow_cold it is -2.80 mV, because the input is read just before the rising edge and the
 comparator's own charge moves both inputs during the decision.
 
 The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arrays of 69.8 x 84.2 um with their driver rows, measured on the GDS). Their layout, from
@@ -154,74 +155,86 @@ OpenROAD flow on `lavra_ctrl`, and `make datasheet` redraws the datasheet's plot
 
 The whole check has a budget: at most 120 core-minutes of user time on a quiet machine, and at most 75
 minutes of wall time on two cores, so that it finishes within CI's 120-minute limit on a two-core
-machine with room left for what follows. Every change that adds a bench or a run says in the design
-notes what it adds and what pays for it. The project does not meet the budget yet, and it stands in
+machine with room left for what follows; the aim is 100 core-minutes, to leave room for the benches
+that the specification still lacks. Every change that adds a bench or a run says in the design notes
+what it adds and what pays for it. The project does not meet the budget yet, and it stands in
 `signoff/pending` as `check_budget`:
 
-| Clean-clone `.ci/run` of commit a9b2684, empty HOME, 2026-12-24 | Cores | Wall time | User time | Load average before, after |
+| Clean-clone `.ci/run`, empty HOME | Cores | Wall time | User time | Load average before, after |
 |---|---|---|---|---|
-| pyenv's Python 3.11 first on PATH | 8 | 35.6 min | 216.5 core-minutes | 0.00, 1.91 |
-| `taskset -c 0,1`, `/usr/bin/python3` (3.13) first on PATH | 2 | 112.4 min | 207.2 core-minutes | 0.00, 1.01 |
+| commit 89eb6ba, 2026-12-25, `taskset -c 0,1`, `/usr/bin/python3` (3.13) first on PATH, nothing else running | 2 | 75.4 min | 139.5 core-minutes | 0.08, 1.04 |
+| commit 89eb6ba, 2026-12-25, `/usr/bin/python3` first on PATH, nothing else running | 8 | 23.6 min | 146.5 core-minutes | 0.02, 1.98 |
+| commit 5397a1e, 2026-12-25, `taskset -c 0,1`, `/usr/bin/python3` first on PATH; trim runs on 3 other cores alongside | 2 | 73.3 min | 137.2 core-minutes | 0.80, 1.34 |
+| commit a9b2684, 2026-12-24, pyenv's Python 3.11 first on PATH | 8 | 35.6 min | 216.5 core-minutes | 0.00, 1.91 |
+| commit a9b2684, 2026-12-24, `taskset -c 0,1`, `/usr/bin/python3` first on PATH | 2 | 112.4 min | 207.2 core-minutes | 0.00, 1.01 |
 | commit 0d348e8, before the changes below (`time bash .ci/run`) | 8 | 34.1 min | 242.4 core-minutes | 0.41, 4.45 |
 
-User time is the sum that `scripts/cputime.py record` took from the processes of `.ci/run`; `time`
-around the recorder gave 217.9 and 212.2 core-minutes, which include the recorder's own polling (on
-the two-core run it ran outside the two cores). The budget is missed by 87 to 97 core-minutes and by 37 minutes on two cores, so there is no
-headroom: the two-core run finished 8 minutes inside CI's 120-minute limit, and any new bench
-needs a saving first. The two runs of a9b2684 agree within 5%, but user time is not repeatable here
-to better than about a third between days (the design notes give two runs of the same circuit at
-182 and 242 core-minutes). The two-core run left about 16 of its 225 core-minutes idle; at one look
-during the trim fault's rerun, one sample ran at a time.
+a9b2684 is a commit lost before it landed; its changes were committed again as 5378468. 5397a1e
+holds those and the cheaper decks of f3c5582 (design notes, Cost of the whole check), and 89eb6ba
+adds the resized trim and the held reads of `offset_held` (design notes, Trim range and
+temperature). User time is that of `/usr/bin/time` around `.ci/run`, inside the recorder
+`scripts/cputime.py record`, which itself ran outside the two cores on the two-core runs; for
+a9b2684 it is the recorder's sum over the run's processes (`time` around the recorder gave 217.9
+and 212.2). The
+budget of user time is missed by 19.5 core-minutes on two cores and by 26.5 on eight, where eight
+simulations at once take more user time each (the model bench's tt sample 1 took 83.4 s on two
+cores and 99.7 s on eight). There is no headroom: the two-core run took 75.4 minutes, 0.4 over the
+budget of 75 and 44.6 inside CI's limit, so any new bench needs a saving first. The nearest is the
+search at trim code 15, whose first window misses with the present step (design notes, Cost of the
+whole check). User time is not repeatable here to better than about a
+third between days (the design notes give two runs of the same circuit at 182 and 242
+core-minutes).
 
 Core-seconds of each bench and corner, from `python3 scripts/cputime.py table` on the records of the
-two runs above (`record`, run around `.ci/run`, reads every process from `/proc` and files it under
-the run folder it worked in). The corner columns are the 8-core run's, and a planted fault's runs
-are those of its patched copy:
+two quiet runs of 89eb6ba (`record`, run around `.ci/run`, reads every process from `/proc` and files
+it under the run folder it worked in). The corner columns are the 8-core run's, and a planted fault's
+runs are those of its patched copy:
 
 | Bench | tt | slow_cold | fast_hot | All, 8 cores | All, 2 cores |
 |---|---|---|---|---|---|
-| model, 8 samples a corner | 1255 | 1205 | 1331 | 3791 | 3552 |
-| precise, with its post script | 560 | 562 | 542 | 1664 | 1591 |
-| startup, 4 precise starts a corner | 484 | 491 | 455 | 1430 | 1435 |
-| fast, 200 MHz, with its post script | 464 | 476 | 484 | 1424 | 1320 |
-| fault trim_side_inverted: trim, 24 samples | 1077 |  |  | 1077 | 1098 |
-| trim, 24 samples | 870 |  |  | 870 | 815 |
-| startup, 4 fast starts a corner | 202 | 205 | 196 | 603 | 569 |
-| fast, 250 MHz, with its post script | 449 |  |  | 449 | 427 |
-| model_50ohm | 143 | 146 | 150 | 439 | 440 |
-| fault msb_unit_misplaced: model_50ohm | 127 | 130 | 147 | 404 | 432 |
-| modes | 356 |  |  | 356 | 321 |
-| lavra_cdac: array, 8 samples | 95 |  |  | 95 | 75 |
-| comparator | 5 | 5 | 5 | 15 | 12 |
-| noise | 1 | 1 | 1 | 3 | 3 |
-| everything else (tests, builds, layout checks, flow, logic, signoff) |  |  |  | 340 | 311 |
-| **All** | | | | 12959 | 12401 |
+| model, 8 samples a corner | 819 | 863 | 845 | 2526 | 2221 |
+| precise, with its post script | 365 | 389 | 377 | 1130 | 1019 |
+| fast, 200 MHz, with its post script | 358 | 353 | 348 | 1059 | 968 |
+| startup, 4 precise starts a corner | 286 | 296 | 305 | 886 | 970 |
+| fault trim_side_inverted: trim, 24 samples | 633 |  |  | 633 | 668 |
+| trim, 24 samples, with the held reads | 568 |  |  | 568 | 538 |
+| startup, 4 fast starts a corner | 152 | 160 | 155 | 467 | 413 |
+| fast, 250 MHz, with its post script | 356 |  |  | 356 | 315 |
+| fault msb_unit_misplaced: model_50ohm | 98 | 90 | 82 | 270 | 277 |
+| modes | 262 |  |  | 262 | 247 |
+| model_50ohm | 87 | 84 | 89 | 260 | 314 |
+| lavra_cdac: array, 8 samples | 72 |  |  | 72 | 78 |
+| comparator | 3 | 4 | 3 | 10 | 9 |
+| noise | 1 | 1 | 1 | 2 | 4 |
+| everything else (tests, builds, layout checks, flow, logic, signoff) |  |  |  | 256 | 299 |
+| **All** | | | | 8757 | 8340 |
 
 The user time of each deck of one characterisation, the model bench's tt sample 1 (`table --decks`);
 the whole-circuit benches' post scripts make the same decks on the nominal sample:
 
 | Deck | What it measures | 8 cores, s | 2 cores, s |
 |---|---|---|---|
-| core_capacitances.sp | group and compensation capacitances, 10 ps step | 32.6 | 34.9 |
-| core_high.sp | fast run, plates at 0.95 of vdda | 23.9 | 20.2 |
-| core_middle.sp | fast run, plates at 0.5 of vdda | 22.4 | 19.9 |
-| core_low.sp | fast run, plates at 0.05 of vdda | 21.7 | 19.8 |
-| core_precise.sp | precise run, plate A at 0.5 of vdda | 15.9 | 15.6 |
-| trim_00_24mv.sp | trim search, offset at code 0 | 11.1 | 8.7 |
-| trim_15_2mv.sp | trim search, offset at code 15 | 8.2 | 6.6 |
-| delay_up.sp, delay_down.sp | comparator delay, both polarities | 4.9 | 3.6 |
-| check_02_up_248uv.sp, check_02_down_595uv.sp | check of the chosen code | 3.0 | 2.2 |
-| noise.sp | comparator .noise estimate | 1.4 | 0.9 |
-| leakage.sp | input gate leakage, DC | 0.1 | 0.2 |
-| other | Python and the model's transitions in vvp | 6.6 | 6.2 |
-| **All** | | 152.1 | 138.8 |
+| core_high.sp | fast run, plates at 0.95 of vdda | 19.0 | 16.8 |
+| core_middle.sp | fast run, plates at 0.5 of vdda | 17.9 | 17.1 |
+| core_low.sp | fast run, plates at 0.05 of vdda | 17.9 | 13.8 |
+| core_capacitances.sp | group and compensation capacitances through a charge probe | 13.0 | 7.3 |
+| core_precise.sp | precise run, plate A at 0.5 of vdda | 11.8 | 11.5 |
+| trim_00.sp | trim search, offset at code 0 | 3.9 | 3.4 |
+| trim_15.sp | trim search, offset at code 15 | 2.7 | 2.4 |
+| delay_up.sp, delay_down.sp | comparator delay, both polarities | 3.3 | 2.7 |
+| check_01_up_786uv.sp, check_01_down_748uv.sp | check of the chosen code | 3.1 | 1.9 |
+| noise.sp | comparator .noise estimate | 1.1 | 0.9 |
+| leakage.sp | input gate leakage, DC | 0.2 | 0.1 |
+| other | Python and the model's transitions in vvp | 5.9 | 5.5 |
+| **All** | | 99.7 | 83.4 |
 
 The changes that took cost out, and what was tried and not kept, are in the design notes (Cost of the
 whole check): the planted array fault is caught by the own row `fast_dnl_50ohm` (3 characterisations
-in place of 24), the trim search takes 114 codes in place of 150 over its 24 samples, and the
-start-up runs stop half a period after their code. Every row, figure and fault of the run of
-a9b2684 read as on 0d348e8 but the trim bench's `trim_evaluations`, the array fault's row and the
-new row `fast_dnl_50ohm` (0.10, 0.10 and 0.17 LSB at tt, slow_cold and fast_hot).
+in place of 24), the trim search seeks the sign change by false position and bisects each offset
+with the latch's residue as a guide, in one ngspice process a code, the capacitances are read
+through a charge probe, the decks' step grows to 500 ps where the circuit is quiet, and the
+start-up runs stop half a period after their code. What adds cost since: the held reads of
+`offset_held`, 4.4 core-minutes on the 8-core run.
 
 ## Files
 
