@@ -15,7 +15,7 @@ xpre_n fp clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 * copy, whose on-resistances differ by their mismatch: without them the
 * untrimmed offset was 7.5 mV rms, with them 4.2 mV (8 samples at tt). MIM, since
 * MOS capacitors added their own threshold mismatch at 0.45 mV per mV.
-xcancel_p clk inp cap_cmim w=2u l=2u  $ about 6 fF; 2.5 um overshoots the systematic offset to -0.7 mV
+xcancel_p clk inp cap_cmim w=2u l=2u  $ about 6 fF; 2.5 um overshoots the systematic offset to -0.7 mV and raises the offset's drift over temperature
 xcancel_n clk inn cap_cmim w=2u l=2u  $ same as xcancel_p
 
 * SECOND STAGE
@@ -61,8 +61,9 @@ xdrive_n3 kick_n3 trim3_n trim4_n clk vdda vss sg13g2_nor3_1  $ kit cell, falls 
 * One unit is a 0.28/0.13 um NMOS held off (gate and source on the drive): its
 * overlap and drain junction couple the drive's fall onto fn or fp. A unit
 * moves the threshold by 1.31 to 1.61 mV at slow_cold, the smallest corner,
-* so 15 units cover 4.2 sigma of the untrimmed offset there; half a step at
-* fast_hot (2.12 mV at most) stays within the 1.5 mV trimmed limit. Equal
+* so 15 units cover 4.2 sigma of the untrimmed offset there; half of
+* fast_hot's largest step (2.12 mV) stays within the 1.5 mV trimmed limit
+* (make trim-corners, 24 samples a corner, 2026-12-25). Equal
 * units on both sides: larger ones on fn alone loaded it more than fp and
 * moved the offset with temperature. Repeated instances, never m=, so each
 * draws its own mismatch. Bit k has 2^k units on fn and as many on fp.

@@ -51,7 +51,8 @@ Pins
      - Comparator trim. trim[3:0] is the magnitude (0 adds nothing), trim[4] low moves the threshold
        down and high moves it up, 1.31 to 2.12 mV a step from slow_cold to fast_hot over 24 mismatch
        samples (``make trim-corners``, 2026-12-25). A code chosen at one temperature is good for
-       about 20 C either side: trim at the operating temperature and again after a larger move
+       about 20 C either side (a hand estimate from the drift of 24 samples, design notes, Trim
+       range and temperature): trim at the operating temperature and again after a larger move
    * - code[7:0]
      - out
      - Fast mode uses code[6:0] with code[7] low
@@ -112,7 +113,7 @@ The analog error is the comparator input just before the last decision, referred
 the plate's characterised sampled-to-total capacitance, against its ideal value, in LSB of the mode,
 and shows the margin that a code error of 1 hides. The source is 1 kOhm; with 50 Ohm every code is
 within 1 LSB and the analog errors are 0.17, 0.40 and 0.24 fast LSB and 0.24, 0.93 and 0.88 precise
-LSB (design notes).
+LSB (design notes; runs made before the trim units were resized, not repeated since).
 
 .. list-table::
    :header-rows: 1

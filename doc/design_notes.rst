@@ -163,7 +163,7 @@ by 2%.
 
 The trim was first sized for one comparator at one temperature: 15 steps of 0.84 mV at slow_cold
 covered 12.5 mV, 2.7 sigma of the untrimmed offset there, so about one comparator in 400 could not be
-trimmed, and a chip of 128 columns would often carry one. Trim range and temperature, below, gives
+trimmed (hand estimate from a normal spread), and a chip of 128 columns would often carry one. Trim range and temperature, below, gives
 the present sizes and what they leave.
 
 Trim range and temperature
@@ -209,8 +209,8 @@ comparator's surroundings in the bench make the two sides differ was not isolate
   sigma on the weak side alone.
 - **0.28 um units on fn and 0.25 um on fp**, to even the sides: fn now carried more junction and
   overlap capacitance than fp, which is a systematic offset of its own with a temperature
-  coefficient. The held offset at 85 C (below) reached 2.36 mV (trim bench at tt, 24 samples),
-  against 1.25 mV for the even 0.25 um units. Kept out: the units are equal on both sides.
+  coefficient. The held offset at 85 C (below) reached 2.36 mV (trim bench at tt, 24 samples;
+  ``make trim-corners`` was stopped after tt), against 1.25 mV for the even 0.25 um units. Kept out: the units are equal on both sides.
 - **0.28 um units on both sides**, kept: the table above.
 - The planted fault ``trim_side_inverted`` still applied to the resized comparator, but only with
   fuzz, since its context held the injectors' old comment; its context is now the present text
@@ -219,10 +219,12 @@ comparator's surroundings in the bench make the two sides differ was not isolate
 The bench also holds the code it chose at 27 C and measures it again at 0 and at 85 C at the
 typical supply, which is how a chip trims each column once and then runs; the own row
 ``offset_held`` (at most 1.5 mV, 24 samples at tt) judges it. It is not met: 1.89 mV on one sample
-of 24 (sample 13, 85 C), the rest within 1.5 mV. ``trim_range.py`` gives the drift of each
+of 24 (sample 13, 85 C), the rest within 1.5 mV (``make trim-corners`` and the clean-clone runs of
+89eb6ba, which gave the same values). ``trim_range.py`` gives the drift of each
 sample, its held offset less its offset at 27 C: 0.29 mV rms at 0 C and 0.64 mV rms at 85 C (about
-11 uV/C either way), at most 0.67 and 1.44 mV. Without mismatch the drift is 0.02 mV at either end (trim bench at tt, ``--samples 0``),
-so it is a mismatch term whose weight changes with temperature. A held offset is the code's residual
+11 uV/C either way), at most 0.67 and 1.44 mV. Without mismatch the drift is 0.02 mV at either
+end (trim bench at tt, ``--samples 0``), so it is a mismatch term whose weight changes with
+temperature. A held offset is the code's residual
 at 27 C, up to half a step (0.83 mV at tt), plus the drift. With the residual even over half a step
 and the drift normal, about 5.6% of comparators exceed 1.5 mV at 85 C and 0.1% at 0 C (hand
 estimate from the rms figures above). The step cannot shrink without losing the range, so the
@@ -247,7 +249,7 @@ about 20 C from it. With 11 uV/C rms of drift, 20 C away the same estimate gives
 comparator in 16,000 over 1.5 mV (about 1% of chips of 128 columns); at 30 C, 0.3% of comparators.
 
 The coarser step has a cost elsewhere: the model rows carry the comparator's offset left after
-trim, up to half a step, and the INL against full scale takes it at the ends. On the clean-clone
+trim, up to half a step, and the INL against full scale takes it as a shift of every transition. On the clean-clone
 run of 89eb6ba, ``fast_inl`` at slow_cold reads 0.34 to 0.77 LSB over its 8 samples (3 over 0.5)
 against 0.32 to 0.69 (2 over) with the 0.15 um units (clean-clone run of 5397a1e); sample 4 went
 from 0.65 to 0.77 LSB as its code went from 17 (+0.18 mV left) to 0 (-0.70 mV left). fast_hot's
@@ -1617,7 +1619,8 @@ are not reached: on the two-core run of 89eb6ba the 24 model runs took 37 core-m
 each), the whole-circuit benches 66 (start-up 23, fast 21 with their post scripts, precise 17, modes
 4), the trim bench and its fault 20, and the 50 Ohm model runs and the array fault 10. Each is a run of a row at the corners and
 samples that the row names, and the device evaluation of the kit's PSP models sets the cost of
-each: the fast core deck spent 28.7 of its 31.9 s loading the PSP devices. What is left is fewer
+each: the fast core deck at slow_cold spent 28.7 of its 31.9 s loading the PSP devices (``.option
+acct``, in the list above). What is left is fewer
 runs, which the locked rows fix, or a cheaper characterisation, which moves the model's figures.
 
 The two-core run took 75.4 minutes, 0.4 over the 75 of the budget; the held reads of

@@ -103,7 +103,7 @@ The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arra
 | clk | in | 200 MHz in fast mode, 100 MHz in precise mode (250 MHz stretch) |
 | rst_n | in | Asynchronous assert, synchronous release; hold low for at least four falling edges, and for 300 ns after power-up before a precise conversion |
 | mode | in | 0 fast, 1 precise; applied at the next frame boundary |
-| trim[4:0] | in | Comparator trim, sign-magnitude: trim[3:0] the magnitude (0 adds nothing), trim[4] low moves the threshold down and high moves it up; 1.31 to 2.12 mV a step from slow_cold to fast_hot over 24 mismatch samples (`make trim-corners`, design notes); a code chosen at one temperature is good for about 20 C either side, so trim at the operating temperature and again after a larger move (design notes, Trim range and temperature) |
+| trim[4:0] | in | Comparator trim, sign-magnitude: trim[3:0] the magnitude (0 adds nothing), trim[4] low moves the threshold down and high moves it up; 1.31 to 2.12 mV a step from slow_cold to fast_hot over 24 mismatch samples (`make trim-corners`, design notes); a code chosen at one temperature is good for about 20 C either side by a hand estimate from 24 samples, so trim at the operating temperature and again after a larger move (design notes, Trim range and temperature) |
 | code[7:0] | out | Fast mode uses code[6:0] with code[7] low |
 | valid | out | High for one clock cycle with each new code |
 | half | out | Half that produced the code in fast mode, 0 in precise mode |
@@ -140,9 +140,10 @@ runs the input gate's bench at the three corners, and `make crossings` runs the 
 of the supply, temperature and process ranges (results in the design notes). `make budget`
 characterises the model at the nominal sample at tt, slow_cold, fast_hot, ss 1.08 V 85 C and
 ff 1.08 V 85 C with a 1 kOhm and a 50 Ohm source, and writes the error at fast codes 1 and 126 from
-each cause into `build/budget/budget.txt` (about 15 minutes). `make trim-corners` runs the trim bench with 24
-mismatch samples at tt, slow_cold and fast_hot and prints each corner's range in untrimmed sigma and
-the drift of the code chosen at 27 C (`scripts/trim_range.py`; about 17 minutes on 3 cores). The whole-circuit decks take the source
+each cause into `build/budget/budget.txt` (about 15 minutes). `make trim-corners` runs the trim
+bench with 24 mismatch samples at tt, slow_cold and fast_hot and prints each corner's range in
+untrimmed sigma and the drift of the code chosen at 27 C (`scripts/trim_range.py`; about 15 minutes
+on 3 cores in its runs of 2026-12-25). The whole-circuit decks take the source
 resistance as `rsource` (`signoff sim signoff/lavra.toml fast --corner tt --at rsource=50`).
 
 The real-number model and its drivers build with `make all` into `build/model/` (their use is in
