@@ -234,8 +234,8 @@ class CodeErrors(unittest.TestCase):
             (spec / "precise" / "tt" / "model" / "codes.txt").write_text("".join(model))
             _, found = datasheet.corner_codes(spec, table, "precise")
         transistor, modelled = found["tt"]
-        self.assertEqual(transistor, [0, 0, 1, 0, 0, 0, 0, 0])
-        self.assertEqual(modelled, [0, 0, 0, 0, 0, -1, 0, 0])
+        self.assertEqual(transistor, [0, 0, 1] + [0] * (len(inputs) - 3))
+        self.assertEqual(modelled, [0] * 5 + [-1] + [0] * (len(inputs) - 6))
 
 
 class Run(unittest.TestCase):
