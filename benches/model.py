@@ -16,7 +16,7 @@ GROUPS = 14
 FAST_SAMPLE = (11, 12)                    # groups high in the fast sampling state
 PRECISE_SAMPLE = (2, 4, 6, 8, 10, 12)     # groups high in the precise sampling state
 CORE_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_nor2_1",
-              "sg13g2_nor4_1", "sg13g2_dlygate4sd3_1")
+              "sg13g2_nor4_1", "sg13g2_dlygate4sd3_1", "sg13g2_nand2b_1", "sg13g2_and2_1")
 FAST_PERIOD = 5e-9
 PRECISE_PERIOD = 10e-9
 BEFORE_DECISION = 0.1e-9                  # reads this long before a rising edge, as the benches do

@@ -22,10 +22,18 @@ xgate_b vin top_b sample_b vdda vss lavra_tgate  $ input gate of B, same as xgat
 * have opened (two buffer delays, then the NOR).
 * Each plate has its own size, since plate B carries about 0.2 unit more
 * sampled charge than plate A, and both are centred on the spread of the
-* sampled charge over tt, slow_cold and fast_hot with 50 Ohm and 1 kOhm
-* sources (design notes, Accuracy).
-xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp side=3.49u  $ gain compensation of plate A, about 3.7 units in two halves
-xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp side=3.585u  $ gain compensation of plate B, about 3.9 units
+* precise and fast transfers over tt, slow_cold and fast_hot with 50 Ohm and
+* 1 kOhm sources (design notes, Precise offset and the source's share).
+xcomp_a vin top_a sample_a vdda vddd vss lavra_core_comp side=3.44u  $ gain compensation of plate A, about 3.6 units in two halves
+xcomp_b vin top_b sample_b vdda vddd vss lavra_core_comp side=3.535u  $ gain compensation of plate B, about 3.8 units
+
+* INPUT DECOUPLING
+* The input gate's channel charge splits between the plate and vin as the gate
+* opens. Behind a 1 kOhm source more of it stays on the plate than behind
+* 50 Ohm, most at fast_hot, where it makes the precise transfer 0.7% too steep.
+* A local capacitor takes the vin side's share whatever the source; 1 and 2 pF
+* give the same transfer as 0.5 pF.
+xvin_decap vin vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF
 
 * ARRAYS
 * Both arrays and their 28 drivers.
@@ -70,18 +78,38 @@ xmux_a_on mux_a_on mux_a_n reset_on vddd vss sg13g2_nor2_1  $ kit cell, mux A en
 xmux_b_on mux_b_on mux_b_n reset_on vddd vss sg13g2_nor2_1  $ kit cell, same as xmux_a_on
 
 * COMPARATOR AND CLOCK
-xclk_buf clk_cmp clk vdda vss sg13g2_buf_4  $ drives the comparator's clock tree
+* In precise mode the comparator is clocked only while mux A is closed, for its
+* eight decisions. Each clock edge moves up to 18 fC of the input pair's
+* channel charge onto the nodes that hold its inputs. A clock running through
+* the tracking phase leaves vref and plate B settling when the copy gate opens
+* (B held 5 mV high at fast_hot), and comp_in carrying the charge into plate A
+* when mux A closes. The enable moves just after a falling edge, while clk is
+* low, so the gated clock has no runt pulse.
+xclk_enable clk_enable mux_a ref_b vddd vss sg13g2_nand2b_1  $ kit cell, low in precise mode while mux A is open
+xclk_gate clk_gated clk clk_enable vdda vss sg13g2_and2_1  $ kit cell
+xclk_buf clk_cmp clk_gated vdda vss sg13g2_buf_4  $ drives the comparator's clock tree
 xcmp comp_in comp_ref clk_cmp trim0 trim1 trim2 trim3 trim4 dout vdda vss lavra_comparator  $ the comparator, trim pins straight from the core pins
 
 * VREF DECOUPLING
 * 36.4 x 36.4 um of cap_cmim at 1.5 fF/um2 gives 2.0 pF at tt.
 xdecap vref vss cap_cmim w=36.4u l=36.4u  $ 2 pF, the plan's vref decoupling
 
+* REFERENCE BALANCE
+* A's sampling switches leave plate A about 0.4 precise LSB high against B at
+* mid-scale. As the copy gate opens, this capacitor lifts comp_ref and plate B
+* by vdda times its share of B's capacitance, the same fraction of an LSB at
+* every corner since both are MIM. In fast mode the copy gate stays closed and
+* the step never comes.
+xbalance_n balance vref_on_late vdda vss sg13g2_inv_1  $ kit cell
+xbalance balance comp_ref cap_cmim w=1.14u l=1.14u  $ smallest MIM the rules allow, 2.1 fF
+
 * WIRE LOADS
 cw_comp_in comp_in vss 6f  $ three switches and 40 um of Metal2
 cw_comp_ref comp_ref vss 6f  $ same route, mirrored
 cw_vref vref vss 15f  $ vref spine to the copy gate, reset gate and decap
 cw_clk clk_cmp vss 8f  $ clock spine to the comparator
+cw_clk_gated clk_gated vss 2f  $ gate to buffer, local
+cw_balance balance vss 1f  $ inverter to capacitor, local
 cw_mux_a mux_a_on vss 2f  $ enable route to the mux gate
 cw_mux_b mux_b_on vss 2f  $ enable route to the mux gate
 cw_reset reset_on vss 2f  $ enable route to the reset gate

@@ -15,7 +15,7 @@ Signal path
 .. code-block:: text
 
                    vin (through up to 1 kOhm)                     vref (bench, through 1 kOhm)
-                    |                                               |   2 pF cap_cmim decoupling
+                    |   0.5 pF cap_cmim decoupling                  |   2 pF cap_cmim decoupling
         +-----------+-----------+                                   |
      gate_a      gain comp.   gate_b                                |
         |         (per plate)   |                                   |
@@ -69,13 +69,19 @@ Gain compensation
 The input gate must reach 3 kOhm at slow_cold for vin from 0 to vdda. At that size its diffusion, the
 off muxes, the top-plate wiring and the linear part of the gate's injection give each plate several
 units of capacitance that sample vin but never switch, and each such unit shrinks the transfer around
-vref by about 0.5 fast LSB at the ends. Each plate therefore carries a compensation capacitor of about
-4.8 units (two 3.9 um squares at the kit's MIM density), split in two halves and sized on the extracted arrays. While the plate tracks, a half's
+vref by about 0.5 fast LSB at the ends. Each plate therefore carries a compensation capacitor, about
+3.6 units on A (two 3.44 um squares) and 3.8 units on B (two 3.535 um squares), split in two halves and
+sized on the extracted arrays. While the plate tracks, a half's
 plate side sits at one rail and its far side follows vin. After the sampling instant the plate side
 joins the plate and the far side goes to the other rail. Since the two rails sum to twice vref, this
 removes the capacitor's value from the sampling capacitance without an offset, and the opposite rails of
-the two halves cancel the charge of the plate-side wiring. The injection's share moves with the
-process, so the gain still spreads over the corners (design notes, "Accuracy").
+the two halves cancel the charge of the plate-side wiring.
+
+The share of the input gate's channel charge that stays on the plate grows with the source impedance.
+A 0.5 pF cap_cmim on vin inside the core takes the vin side's share locally, so a 50 Ohm and a 1 kOhm
+source give the same transfer. The share and the plate's MOS and wiring capacitance still move against
+the MIM units over the process, so the gain spreads over the corners (design notes, "Accuracy" and
+"Precise offset and the source's share").
 
 Layout
 ------
@@ -102,6 +108,14 @@ their mismatch and turn part of it into offset. A MIM capacitor of about 6 fF fr
 input returns part of that charge, which lowered the offset spread from 7.5 to 4.2 mV rms on 8
 samples (design notes).
 
+In precise mode a kit NAND2B and AND2 gate the comparator's clock, so that it runs only while mux A
+is closed. The input pair's charge at each clock edge would otherwise leave vref and plate B unsettled
+when the copy gate opens, about 5 mV high at fast_hot. Plate A's input gate and compensation switches
+leave A about 0.4 precise LSB high against B. A minimum MIM from an inverter of the copy gate's
+enable to comp_ref returns that charge as the copy gate opens. Its step is vdda times a ratio of two
+MIM capacitances, the same fraction of an LSB at every corner, and it never comes in fast mode, where
+the copy gate stays closed.
+
 The trim injects a fixed fraction of vdda: each enabled bit's kit NOR3 falls with the clock's rising
 edge and pulls on fn (trim4 low, the threshold moves down) or fp (trim4 high, it moves up) through
 the overlap and junction of binary-weighted groups of 0.28/0.13 um NMOS held off. The step is 1.31
@@ -117,7 +131,7 @@ f_0, f_1 to f_6 capture and update, f_7 captures the last bit, registers the cod
 f_8 restores the sampling state and closes the input gate. Precise mode: A's gate and the vref copy gate
 open at f_15, mux_a closes at f_0, f_1 to f_6 move A's pairs, f_7 moves A's or B's half unit, f_8
 captures the last bit and opens mux_a, and f_9 restores both arrays. ref_b stays closed throughout
-precise mode.
+precise mode, and the comparator is clocked only from f_0 to f_8.
 
 The comp_in reset gate is no output of the logic. lavra_core derives it with kit cells as the NOR of
 both mux requests and both mux enables, and enables a mux only while the reset is off, so a mux cannot

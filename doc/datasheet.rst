@@ -30,9 +30,11 @@ Pins
      - Function
    * - vin
      - analog in
-     - Input, 0 to vdda, from a source of 50 Ohm to 1 kOhm (both run at every corner); the sampling
-       delay moves with vin, so the input should slew less than about 0.17 V/us near the sampling
-       instant for 0.1 LSB at slow_cold with 1 kOhm (design review, H3)
+     - Input, 0 to vdda, from a source of 50 Ohm to 1 kOhm (both run at every corner). It carries 0.5
+       pF of cap_cmim to vss on chip, besides a plate of 1.30 to 1.54 pF (fast_hot to slow_cold, the
+       model's characterisation) while a half tracks. The sampling delay moves with vin, so the input
+       should slew less than about 0.17 V/us near the sampling instant for 0.1 LSB at slow_cold with 1
+       kOhm (design review, H3)
    * - vref
      - analog in
      - vdda/2 through up to 1 kOhm, decoupled on chip by 2 pF

@@ -760,27 +760,28 @@ marked):
      - 0.49
      - 1.55, code error 2
 
-The third attempt followed the model, which put both ends of the transfer 0.1 LSB low at every
-corner; on transistors it moved the precise transfer the wrong way at tt and fast_hot and broke
-``precise_codes``, so it was taken out again. The second is the design now. Its fast analog error
-meets the row at every corner, and its precise analog error at fast_hot does not: there the precise
-transfer sits 0.58 LSB low at mid-scale and is about 0.8 LSB too steep towards each end, which is the
-fast excess of about 0.6 unit doubled in precise LSB with the off gate's leakage during the longer
-conversion; the model shows the same shape within 0.31 LSB. With mismatch the model's ``fast_inl``
-is 0.28 to 0.71 LSB at slow_cold and 0.41 to 0.52 at fast_hot over 8 samples (``signoff sim ... model
---samples 8``, on a copy of this commit's circuit), against 0.52 to 0.87 and 0.53 to 0.67 before.
+The third attempt followed the model, which put both ends of the transfer 0.1 LSB low at every corner;
+on transistors it moved the precise transfer the wrong way at tt and fast_hot and broke
+``precise_codes``, so it was taken out again. The second was kept until the change below (Precise
+offset and the source's share). Its fast analog error met the row at every corner, and its precise
+analog error at fast_hot did not: there the precise transfer sat 0.58 LSB low at mid-scale and was
+about 0.8 LSB too steep towards each end, which we then read as the fast excess of about 0.6 unit
+doubled in precise LSB with the off gate's leakage during the longer conversion; the model showed the
+same shape within 0.31 LSB. With mismatch the model's ``fast_inl`` was 0.28 to 0.71 LSB at slow_cold
+and 0.41 to 0.52 at fast_hot over 8 samples (``signoff sim ... model --samples 8``, on a copy of that
+commit's circuit), against 0.52 to 0.87 and 0.53 to 0.67 before.
 
 **Source impedance.** The decks take the source resistance as ``rsource`` (1 kOhm by default;
-``--at rsource=50``). The kept design with a 50 Ohm source (``signoff sim ... --at rsource=50``, the
+``--at rsource=50``). That design with a 50 Ohm source (``signoff sim ... --at rsource=50``, the
 same day, on a copy) converts every known input within 1 LSB in both modes at every corner, with
 the largest analog error 0.17, 0.40 and 0.24 fast LSB at tt, slow_cold and fast_hot, and 0.24, 0.93
 and 0.88 precise LSB.
 A 50 Ohm source takes less of the gate's channel charge onto the plate, so the transfer is flatter at
 every corner: slow_cold moves away from the ideal and fast_hot towards it. The model's row
 ``fast_inl_50ohm`` characterises the model with 50 Ohm and reads 0.26, 0.54 and 0.35 LSB at the
-nominal sample, so it is missed at slow_cold. The code rows and the fast analog error hold for both
-sources; the model's INL rows and the precise analog error do not, as listed in ``signoff/pending``.
-Sources between 50 Ohm and 1 kOhm were not run.
+nominal sample, so it was missed at slow_cold. The code rows and the fast analog error held for both
+sources and the model's INL rows and the precise analog error did not. Sources between 50 Ohm and 1
+kOhm were not run on that design.
 
 **Leakage (G4).** The 5/8 um gate leaks 4.6 mV over a conversion at fast_hot against 7.0 mV for the
 7/11 um gate (gate bench, Input gate and arrays). A T-switch, two gates in series with their middle node held at vref while off, was analysed
@@ -788,6 +789,91 @@ and not built: the plate-side gate still sees the plate's distance from vref, wh
 input range at the first decisions, and the subthreshold current is already saturated above about
 0.1 V, so it would take off about half the leakage, at the cost of 1.5 times the on-resistance or
 twice the channel charge on the plate, and a break-before-make clamp on vref.
+
+Precise offset and the source's share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the circuit of commit 54393d0, inputs 0.1 precise LSB above transitions 2, 10 and 34 read two codes
+low at fast_hot: codes 0, 8 and 32, with analog errors of -1.33, -1.43 and -1.25 LSB (``signoff sim
+signoff/lavra.toml precise --corner fast_hot`` with 16 such inputs, on a copy, 2026-12-25, not kept).
+The eight known inputs of that commit sat 0.3 to 0.5 LSB from a transition, where up to about 1.5 LSB
+of analog error still reads as one code, so ``precise_codes`` was met there while
+``precise_analog_error`` read 1.34 LSB. The precise bench now also converts inputs 0.1 LSB above
+transitions 2, 10 and 34 and 0.1 LSB below transitions 2 and 254. On that commit's circuit its 13
+inputs give a code error of 2 and an analog error of 1.40 LSB at fast_hot (the same command on a copy
+of that commit with the new case file, 2026-12-25).
+
+**Causes.** We ran that run's precise deck in ngspice with six inputs (2.1, 10.1, 34.1, 128.1, 221.9 and
+253.9 LSB) and the plates, the comparator's inputs and vref written out, at fast_hot unless a line says
+otherwise (2026-12-25, not kept). The error at the last decision was -1.35, -1.43, -1.25, -0.57, -0.02
+and +0.48 LSB.
+
+- Plate B held an offset. The comparator's first stage draws about 18 fC from each input at a rising
+  clock edge and returns it at the falling edge, and the comparator was clocked through the tracking
+  phase. vref swung by -9 and +9.5 mV at the edges, and plate B, on comp_ref, by about 5 mV,
+  recovering through ref_b and the copy gate with about 8 ns. When the copy gate opened, 0.8 ns after
+  f_15, B stood 4.3 mV above vdd/2 and held 5.3 mV with the copy gate's own charge, while A held vin
+  plus 1.6 mV. Before the first decision, with no capacitor moved, the error was already -0.78 LSB at
+  mid-scale, and it moved with the clock's period: -1.11, -0.78 and -0.58 LSB at 50, 100 and 200 MHz.
+- The gain moved with the source. The transfer was 0.73% too steep at fast_hot, against 0.18% at tt
+  and -0.32% at slow_cold (the same six inputs). The input gate's channel charge splits between the
+  plate and vin as the gate opens, and behind 1 kOhm more of it stays on the plate than behind
+  50 Ohm, most at fast_hot, as the budget's excess had shown in fast mode.
+- The half unit's tie device was not a cause: with it replaced by a 1e15 Ohm resistor the errors
+  moved by at most 0.01 LSB.
+
+**Attempts.** Each was built on a copy of the project and run at the three corners with a 1 kOhm
+source unless marked, attempts 1 and 2 with the six inputs above in ngspice, attempts 3 and 4 with
+the whole precise bench (``signoff sim signoff/lavra.toml precise --corner C``), 2026-12-25, not
+kept. Range of the analog error at the last decision, precise LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1: comparator clock stopped while precise mode tracks (a NAND of ref_b and vref_on)
+     - +0.20 to +0.77
+     - +0.01 to +0.91
+     - -0.38 to +1.54, two codes high at the top
+   * - 2: as 1 with 1 pF on vin
+     - +0.29 to +0.87
+     - -0.14 to +1.28, transitions 1.3 LSB early at the bottom
+     - +0.36 to +1.00
+   * - 3: comparator clock stopped until mux A closes (a NAND2B of ref_b and mux_a), 0.5 pF on vin, a
+       1.2 um balance capacitor on comp_ref
+     - -0.33 to +0.03
+     - -0.84 to +0.53; 50 Ohm: -0.78 to +0.60
+     - -0.48 to +0.39; 50 Ohm: -0.43 to +0.40
+   * - 4, kept: as 3 with the balance capacitor at the rules' smallest MIM (1.14 um) and each
+       compensation 0.05 um smaller (3.44 and 3.535 um)
+     - -0.21 to -0.02; 50 Ohm: -0.17 to +0.01
+     - -0.69 to +0.48; 50 Ohm: -0.63 to +0.50; 300 Ohm: -0.67 to +0.48
+     - -0.53 to +0.54; 50 Ohm: -0.48 to +0.54
+
+- Attempt 1 took B's offset away, but the 0.7% gain at fast_hot stayed, and an offset of about
+  +0.25 LSB now showed at every corner, so the top end read two codes high.
+- A capacitor on vin gives the gate's charge a return that does not pass through the source. With
+  0.25, 0.5, 1 and 2 pF the fast_hot slope was 0.29, 0.23, 0.20 and 0.18% (0.71% without), and
+  1 kOhm and 50 Ohm gave the same errors within 0.03 LSB at fast_hot and slow_cold. It flattens
+  every corner, slow_cold to -0.56%, so the spread over the corners shrank from 1.05 to 0.76% and the
+  compensation was re-centred on it. 0.5 pF is kept.
+- The clock of attempt 1 restarted at f_15, so the charge that the falling edge at f_0 returned sat on
+  comp_in when mux A closed 0.8 ns later, 0.85 mV at tt. Held until mux A closes, the comparator gets
+  no clock edge from f_8 to the rising edge after f_0, and comp_in is at vref when it joins. The offset left before the first
+  decision is A's input gate and compensation switches against B's copy gate, 0.64 mV at tt, and with
+  the moves that follow the transfer sat 0.2 to 0.6 LSB high at every corner (+0.14 to +0.65, -0.35 to
+  +1.03 and +0.21 to +0.87 before the balance capacitor). The balance capacitor lifts B by vdda
+  times a ratio of two MIMs as the copy gate opens, 0.41 LSB before the first decision at tt
+  (1.77 mV, read with and without it on two inputs).
+- With the kept design, fast mode converts every known input within 1 LSB with analog errors of 0.13,
+  0.35 and 0.25 fast LSB at tt, slow_cold and fast_hot, and 0.14, 0.32 and 0.27 with 50 Ohm.
+- The comparator's own threshold in precise mode, bracketed from the decisions of these runs as the
+  fast bench does, lies between +0.5 and +1.3 mV at tt and between +0.2 and +0.5 mV at slow_cold: it
+  reads low, where the fast bench reads -1.09 mV at tt. The codes carry it at trim 0, so an input
+  0.1 LSB above a transition often reads one code low at tt although its analog error is near 0.
 
 Real-number model
 -----------------

@@ -8,7 +8,8 @@ the compensation and its hold switch and adds no block, and had one fresh readin
 findings H1 to H3 follow G6. J4 to J6 came from runs of commit 0d348e8 on a clean clone with an empty
 HOME, and from reading it. G9 came from a reading of the trim's range against the untrimmed spread
 at slow_cold and of DC runs of the core's switches over temperature. F1 to F3 came from runs of
-the built circuit on a clean clone, and their figures are from those runs. Every other figure in a
+the built circuit on a clean clone, and their figures are from those runs. K1 came from a run of the
+landed circuit with inputs placed near transitions. Every other figure in a
 failing case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
 *serious* where a row of the specification fails without the fix, and *minor* otherwise.
 
@@ -268,3 +269,9 @@ failing case below is a hand estimate, not a simulation, unless the last column 
      - The plain schematic is included only where the run's netlist lacks ``lavra_tgate``; the title
        names the nominal sample.
      - ``tests/test_trim.py``, ``tests/test_model.py`` (``test_params_title_names_the_sample``).
+   * - K1
+     - Precise, fast_hot, 1 kOhm: inputs 0.1 LSB above transitions 2, 10 and 34 read two codes low.
+     - serious
+     - Comparator clocked only while converting, 0.5 pF on vin, reference balance, compensation
+       re-centred (design notes).
+     - ``precise_codes``, five inputs near transitions.

@@ -11,7 +11,7 @@ other than the comparator trim.
 
 ```
               vin (through up to 1 kOhm)                       vref (vdda/2, through 1 kOhm)
-               |                                                 |  2 pF cap_cmim
+               |  0.5 pF cap_cmim                                |  2 pF cap_cmim
      +---------+---------+                                       |
   gate_a   gain comp.   gate_b                      reset gate --+-- vref copy gate
      |                   |                              |                |
@@ -98,7 +98,7 @@ The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arra
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin | analog in | Input, 0 to vdda, from a source of 50 Ohm to 1 kOhm (both run; design review H3 gives the slew limit) |
+| vin | analog in | Input, 0 to vdda, from a source of 50 Ohm to 1 kOhm (both run; design review H3 gives the slew limit); 0.5 pF on chip, and a plate of 1.30 to 1.54 pF while a half tracks |
 | vref | analog in | vdda/2 from outside through up to 1 kOhm, decoupled on chip |
 | clk | in | 200 MHz in fast mode, 100 MHz in precise mode (250 MHz stretch) |
 | rst_n | in | Asynchronous assert, synchronous release; hold low for at least four falling edges, and for 300 ns after power-up before a precise conversion |
