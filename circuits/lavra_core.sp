@@ -115,7 +115,7 @@ cw_mux_b mux_b_on vss 2f  $ enable route to the mux gate
 cw_reset reset_on vss 2f  $ enable route to the reset gate
 .ends lavra_core
 
-.subckt lavra_core_comp vin top sample vdda vddd vss side=3.49u
+.subckt lavra_core_comp vin top sample vdda vddd vss side=3.44u
 xlow vin top sample sample_n hold hold_n vdda vss vss vdda lavra_core_comp_half side={side}  $ half on the low rail while tracking
 xhigh vin top sample sample_n hold hold_n vdda vss vdda vss lavra_core_comp_half side={side}  $ half on the high rail while tracking, cancels xlow's wiring charge
 xdelay_1 sample_d1 sample vddd vss sg13g2_buf_1  $ kit cell, first of two delays: hold waits for tracking to open
@@ -125,7 +125,7 @@ xhold_n hold_n hold vddd vss sg13g2_inv_1  $ kit cell, inverted hold for the PMO
 xsample_n sample_n sample vddd vss sg13g2_inv_1  $ kit cell, inverted sample for the PMOS
 .ends lavra_core_comp
 
-.subckt lavra_core_comp_half vin top sample sample_n hold hold_n vdda vss near_rail far_rail side=3.49u
+.subckt lavra_core_comp_half vin top sample sample_n hold hold_n vdda vss near_rail far_rail side=3.44u
 xtrack_near_n near sample near_rail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 17 fF to its rail well within a cycle
 xtrack_near_p near sample_n near_rail vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice the NMOS for equal edges
 xtrack_far far vin sample vdda vss lavra_tgate wn=0.5u wp=1u l=0.13u  $ follows vin within the 35 ns of tracking

@@ -9,7 +9,7 @@ side of a pseudo-differential conversion, and 8-bit codes come at 6.25 MS/s from
 Full scale is vdda in both modes, and the only correction is the comparator's 5-bit offset trim on
 pins.
 
-Unless a figure says otherwise it comes from one clean-clone ``.ci/run`` of commit 89eb6ba on
+Unless a figure says otherwise it comes from one clean-clone ``.ci/run`` of commit f3f22c3 on
 2026-12-25 (both configurations), read from ``build/signoff/lavra/spec/values.csv`` and the benches'
 logs. Each figure is marked by what was simulated:
 
@@ -110,12 +110,13 @@ Results
 
 Rows of the specification, at the three corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Model rows are the worst of 8 mismatch
-samples at each corner, from the same clean-clone run of commit 89eb6ba.
+samples at each corner, from the same clean-clone run of commit f3f22c3.
 The analog error is the comparator input just before the last decision, referred to the input through
 the plate's characterised sampled-to-total capacitance, against its ideal value, in LSB of the mode,
-and shows the margin that a code error of 1 hides. The source is 1 kOhm; with 50 Ohm every code is
-within 1 LSB and the analog errors are 0.17, 0.40 and 0.24 fast LSB and 0.24, 0.93 and 0.88 precise
-LSB (design notes; runs made before the trim units were resized, not repeated since).
+and shows the margin that a code error of 1 hides. The source is 1 kOhm. With 50 Ohm every code is
+within 1 LSB and the analog errors are 0.14, 0.32 and 0.27 fast LSB and 0.17, 0.63 and 0.54 precise
+LSB, and with 300 Ohm at slow_cold 0.67 precise LSB (design notes, Precise offset and the source's
+share; runs on a copy of commit f3f22c3's circuit).
 
 .. list-table::
    :header-rows: 1
@@ -129,22 +130,22 @@ LSB (design notes; runs made before the trim units were resized, not repeated si
      - at most 1 LSB
      - 0
      - 1
-     - 1
+     - 0
    * - Fast analog error, same run (ext.)
      - at most 0.5 LSB
-     - 0.10
-     - 0.34
-     - 0.38
-   * - Precise code error, 8 inputs, 100 MHz (ext.)
+     - 0.13
+     - 0.35
+     - 0.25
+   * - Precise code error, 13 inputs, 100 MHz (ext.)
      - at most 1 LSB
      - 1
      - 1
      - 1
    * - Precise analog error, same run (ext.)
      - at most 0.5 LSB
-     - 0.40
-     - 0.45
-     - 1.34, unmet
+     - 0.21
+     - 0.69, unmet
+     - 0.53, unmet
    * - Mode changes, fast to precise to fast (ext.)
      - at most 1 LSB
      - 1
@@ -157,44 +158,44 @@ LSB (design notes; runs made before the trim units were resized, not repeated si
      - not run
    * - First code after power-up, both modes (ext.)
      - at most 1 LSB
-     - 0
+     - 1 (precise, first input 0.67)
      - 0
      - 0
    * - Fast DNL (model)
      - at most 0.5 LSB
-     - 0.17
-     - 0.15
      - 0.18
+     - 0.17
+     - 0.20
    * - Fast INL against full scale (model)
      - at most 0.5 LSB
-     - 0.26
-     - 0.77, unmet
-     - 0.50
+     - 0.29
+     - 0.79, unmet
+     - 0.39
    * - Fast INL with a 50 Ohm source, nominal sample (model)
      - at most 0.5 LSB
-     - 0.27
-     - 0.55, unmet
-     - 0.35
+     - 0.24
+     - 0.47
+     - 0.38
    * - Precise DNL (model)
      - at most 1 LSB
-     - 0.27
-     - 0.26
-     - 0.27
+     - 0.23
+     - 0.22
+     - 0.23
    * - Precise INL against full scale, reported (model)
      - none
-     - 0.73
-     - 1.80
-     - 1.33
+     - 0.62
+     - 1.54
+     - 0.81
    * - Model against transistors, fast codes (model, ext.)
      - at most 1 LSB
      - 0
      - 1
-     - 1
+     - 0
    * - Model against transistors, precise codes (model, ext.)
      - at most 1 LSB
      - 1
      - 1
-     - 0
+     - 1
    * - Comparator delay at 1 mV through the mux (sch.)
      - at most 1.2 ns
      - 0.62
@@ -227,23 +228,29 @@ LSB (design notes; runs made before the trim units were resized, not repeated si
      - 558, unmet
    * - Analog power, fast mode at 200 MHz (ext.)
      - at most 150 uW
-     - 108.9
-     - 86.3 (printed)
-     - 139.3 (printed)
+     - 113.1
+     - 89.8 (printed)
+     - 144.3 (printed)
 
 "not run" marks a row that the specification holds at the typical corner alone. (1) signoff draws
 mismatch samples at the typical corner only, so these come from ``make trim-corners`` (the trim bench
 with 24 samples at each corner, then ``scripts/trim_range.py``), run once outside CI on 2026-12-25.
 
 The model's codes agree with the transistors' within one code at every corner, and its analog error at the last
-decision is within 0.15, 0.19 and 0.21 fast LSB of theirs at tt, slow_cold and fast_hot, and within
-0.28, 0.82 and 0.29 precise LSB (post logs of the fast and precise runs). The rows not met are listed
-in ``signoff/pending`` with their attempts. The fast INL and both analog errors come from one cause:
-the plate's non-switched part is MOS capacitance and channel charge, which moves by about 1.2 units
-against the MIM units and compensation between slow_cold and fast_hot, and by up to 0.35 unit more with
-the source; the compensation is centred on both corners and both sources. The model rows also carry
-the comparator's offset left after trim, up to half a trim step (0.8 mV, about 0.09 fast LSB; design
-notes, Trim range and temperature).
+decision is within 0.03, 0.24 and 0.06 fast LSB of theirs at tt, slow_cold and fast_hot, and within
+0.24, 0.80 and 0.19 precise LSB (post logs of the fast and precise runs). The rows not met are listed
+in ``signoff/pending`` with their attempts. The fast INL at slow_cold and the precise analog error come
+from one cause: the plate's non-switched part is MOS capacitance and channel charge, which moves
+against the MIM units and compensation over the process, so the gain spreads over the corners. The
+on-chip capacitor on vin makes the transfer the same for a 50 Ohm and a 1 kOhm source, and the
+compensation is centred on the corners. The model rows also carry the comparator's offset left after
+trim, up to half a trim step (0.8 mV, about 0.09 fast LSB; design notes, Trim range and temperature).
+
+In precise mode the comparator's threshold sits 0.5 to 1.3 mV above its inputs' balance at tt
+(bracketed from every decision of a design run with waveforms, design notes), against -0.86 mV in
+fast mode, so near a transition a precise
+input reads one code low more often than its analog error shows (design notes, Precise offset and
+the source's share).
 
 The logic, ``lavra_ctrl``, passes its self-checking bench around the model (0 failures in 81350
 checks) and the reset test in Icarus (0 unknown outputs). Through the kit's stock OpenROAD flow at
@@ -266,9 +273,9 @@ worst INL, each at its worst sample.
 .. image:: datasheet/linearity_precise.png
 
 Both ends of the fast transfer bend the same way at every corner, which is the injection's
-curvature (0.11 to 0.24 LSB at the ends at the nominal sample, ``make budget``), while the slope
-between them turns with the corner. The precise INL, in its own smaller LSB, is 2.3 to 2.8 times the
-fast one and is reported only.
+curvature (0.11 to 0.24 LSB at the ends at the nominal sample, ``make budget`` on the circuit before
+the input decoupling, not run since), while the slope between them turns with the corner. The
+precise INL, in its own smaller LSB, is about twice the fast one and is reported only.
 
 Codes against the transistors
 -----------------------------
@@ -276,8 +283,7 @@ Codes against the transistors
 The fast and precise benches convert their known inputs on the whole circuit, and their post
 scripts convert the same inputs with the model, characterised on the run's own netlist and corner at
 trim 0 as the benches run. The plots give the code error of both at every corner. The model's own
-code error stays within one code at every corner (codes 2 and 0 for the precise input at 0.0059 of
-vdda at slow_cold and fast_hot, whose ideal code is 1), and within one code of the transistors'.
+code error stays within one code at every corner, and within one code of the transistors'.
 
 .. image:: datasheet/codes_fast.png
 
@@ -300,98 +306,98 @@ precise runs):
      - A
      - 1
      - 1
-     - +0.05
+     - +0.09
      - 1
-     - +0.06
+     - +0.09
    * - 0.988281
      - B
      - 126
      - 126
-     - +0.03
+     - -0.09
      - 126
-     - +0.02
+     - -0.08
    * - 0.502344
      - A
      - 64
      - 64
-     - -0.07
+     - -0.04
      - 64
-     - -0.06
+     - -0.04
    * - 0.497656
      - B
      - 63
      - 63
-     - -0.03
+     - +0.01
      - 63
-     - -0.04
+     - -0.00
    * - 0.247656
      - A
      - 31
      - 31
-     - -0.09
+     - -0.02
      - 31
-     - -0.05
+     - -0.02
    * - 0.752344
      - B
      - 96
      - 96
-     - -0.02
+     - -0.01
      - 96
-     - +0.00
+     - -0.03
    * - 0.747656
      - A
      - 95
      - 95
-     - -0.07
+     - -0.06
      - 95
      - -0.08
    * - 0.252344
      - B
      - 32
      - 32
-     - +0.07
+     - +0.13
      - 32
-     - +0.02
+     - +0.12
    * - 0.003906
      - A
      - 0
      - 0
-     - -0.10
+     - +0.08
      - 0
-     - +0.06
+     - +0.09
    * - 0.996094
      - B
      - 127
      - 127
-     - +0.04
+     - -0.09
      - 127
-     - +0.02
+     - -0.08
    * - 0.877344
      - A
      - 112
      - 112
-     - +0.10
+     - +0.05
      - 112
-     - +0.06
+     - +0.05
    * - 0.127344
      - B
      - 16
      - 16
-     - +0.01
+     - +0.13
      - 16
-     - -0.01
+     - +0.12
    * - 0.372656
      - A
      - 47
      - 47
-     - -0.03
+     - -0.00
      - 47
-     - -0.01
+     - +0.01
    * - 0.627344
      - B
      - 80
      - 80
-     - -0.08
+     - -0.04
      - 80
      - -0.07
    * - 0.784766
@@ -405,65 +411,100 @@ precise runs):
      - B
      - 27
      - 27
-     - +0.00
+     - +0.08
      - 27
-     - -0.04
+     - +0.07
    * - 0.005859 (precise)
      - A
      - 1
-     - 0
-     - -0.40
      - 1
-     - -0.12
+     - -0.03
+     - 1
+     - +0.01
    * - 0.994141 (precise)
      - A
      - 254
+     - 253
+     - -0.18
      - 254
-     - +0.21
-     - 254
-     - +0.01
+     - +0.03
    * - 0.498828 (precise)
      - A
      - 127
      - 127
-     - -0.12
+     - -0.02
      - 127
-     - -0.10
+     - -0.02
    * - 0.501172 (precise)
      - A
      - 128
      - 127
-     - -0.12
+     - -0.02
      - 128
-     - -0.35
+     - -0.27
    * - 0.248828 (precise)
      - A
      - 63
      - 63
-     - -0.23
+     - -0.08
      - 63
-     - -0.18
+     - -0.07
    * - 0.751172 (precise)
      - A
      - 192
      - 191
-     - -0.20
+     - -0.17
      - 192
-     - -0.19
+     - -0.13
    * - 0.146289 (precise)
      - A
      - 37
      - 36
-     - -0.34
+     - -0.10
      - 37
-     - -0.20
+     - -0.09
    * - 0.865430 (precise)
      - A
      - 221
+     - 220
+     - -0.21
      - 221
-     - -0.14
-     - 221
-     - -0.24
+     - -0.20
+   * - 0.008203 (precise)
+     - A
+     - 2
+     - 1
+     - -0.03
+     - 2
+     - +0.16
+   * - 0.991797 (precise)
+     - A
+     - 253
+     - 253
+     - -0.18
+     - 253
+     - -0.13
+   * - 0.039453 (precise)
+     - A
+     - 10
+     - 9
+     - -0.11
+     - 10
+     - +0.07
+   * - 0.007422 (precise)
+     - A
+     - 1
+     - 1
+     - -0.03
+     - 2
+     - +0.16
+   * - 0.133203 (precise)
+     - A
+     - 34
+     - 33
+     - -0.08
+     - 34
+     - +0.09
 
 Dynamic performance
 -------------------
@@ -481,11 +522,11 @@ at tt, in both modes.
      - SNDR
      - ENOB
    * - fast, 25 MS/s
-     - 43.5 dB
-     - 6.93 bits
+     - 43.4 dB
+     - 6.92 bits
    * - precise, 6.25 MS/s
-     - 48.9 dB
-     - 7.83 bits
+     - 48.7 dB
+     - 7.80 bits
 
 .. image:: datasheet/spectrum_fast.png
 
@@ -494,9 +535,9 @@ at tt, in both modes.
 Power and area
 --------------
 
-The analog supply takes 108.9 uW in fast mode at 200 MHz and tt (ext.), which is 4.36 pJ per
-conversion at 25 MS/s and a Walden figure of merit of 35.7 fJ per conversion step with the model's
-fast ENOB of 6.93 (``doc/datasheet/figures.txt``). The logic's supply is not in this figure.
+The analog supply takes 113.1 uW in fast mode at 200 MHz and tt (ext.), which is 4.53 pJ per
+conversion at 25 MS/s and a Walden figure of merit of 37.5 fJ per conversion step with the model's
+fast ENOB of 6.92 (``doc/datasheet/figures.txt``). The logic's supply is not in this figure.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +551,7 @@ fast ENOB of 6.93 (``doc/datasheet/figures.txt``). The logic's supply is not in 
    * - lavra_ctrl, placed and routed
      - 8402.5 um2 of standard cells, 573 cells without fill
      - the flow bench, same run
-   * - Comparator, switches, gain compensation and vref decoupling
+   * - Comparator, switches, gain compensation, vin and vref decoupling
      - not drawn
      -
 

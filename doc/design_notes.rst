@@ -861,18 +861,26 @@ kept. Range of the analog error at the last decision, precise LSB:
   every corner, slow_cold to -0.56%, so the spread over the corners shrank from 1.05 to 0.76% and the
   compensation was re-centred on it. 0.5 pF is kept.
 - The clock of attempt 1 restarted at f_15, so the charge that the falling edge at f_0 returned sat on
-  comp_in when mux A closed 0.8 ns later, 0.85 mV at tt. Held until mux A closes, the comparator gets
-  no clock edge from f_8 to the rising edge after f_0, and comp_in is at vref when it joins. The offset left before the first
-  decision is A's input gate and compensation switches against B's copy gate, 0.64 mV at tt, and with
-  the moves that follow the transfer sat 0.2 to 0.6 LSB high at every corner (+0.14 to +0.65, -0.35 to
-  +1.03 and +0.21 to +0.87 before the balance capacitor). The balance capacitor lifts B by vdda
-  times a ratio of two MIMs as the copy gate opens, 0.41 LSB before the first decision at tt
-  (1.77 mV, read with and without it on two inputs).
+  comp_in when mux A closed 0.8 ns later, and put 0.57 mV more on A before the first decision at tt
+  (1.42 against 0.85 mV, ngspice runs with 0.5 pF on vin and either clock). Held until mux A closes,
+  the comparator gets no clock edge from f_8 to the rising edge after f_0, and comp_in is at vref when
+  it joins. What is left before the first decision, 0.85 mV at tt, is mostly A's input gate and
+  compensation switches against B's copy gate (1.16 against 0.52 mV on the plates), and with the moves
+  that follow the transfer sat 0.2 to 0.6 LSB high at every corner (+0.14 to +0.65, -0.35 to +1.03 and
+  +0.21 to +0.87 before the balance capacitor). The balance capacitor lifts B by vdda times a ratio of
+  two MIMs as the copy gate opens, 0.41 LSB before the first decision at tt (1.77 mV, read with and
+  without it on two inputs).
 - With the kept design, fast mode converts every known input within 1 LSB with analog errors of 0.13,
   0.35 and 0.25 fast LSB at tt, slow_cold and fast_hot, and 0.14, 0.32 and 0.27 with 50 Ohm.
-- The comparator's own threshold in precise mode, bracketed from the decisions of these runs as the
-  fast bench does, lies between +0.5 and +1.3 mV at tt and between +0.2 and +0.5 mV at slow_cold: it
-  reads low, where the fast bench reads -1.09 mV at tt. The codes carry it at trim 0, so an input
+- At the crossings of ``make crossings`` (``signoff sim`` of the precise and fast benches from the same
+  crossings configuration, on a copy of the kept design, 2026-12-25, not kept) every code is within
+  1 LSB. The largest precise analog error is 0.49 LSB at fast_hot with 1.08 V, 0.64 at slow_cold with
+  85 C, 0.50 at fast_hot with wcs passives and 0.43 at slow_cold with bcs passives, and the largest
+  fast analog error 0.21, 0.32, 0.26 and 0.17 fast LSB.
+- The comparator's own threshold in precise mode, bracketed as the fast bench does from every decision
+  of attempt 3's ngspice runs before the balance capacitor, lies between +0.5 and +1.3 mV at tt and
+  between +0.2 and +0.5 mV at slow_cold: it reads low, where the fast bench reads -0.86 mV at tt
+  (clean-clone run of f3f22c3). The codes carry it at trim 0, so an input
   0.1 LSB above a transition often reads one code low at tt although its analog error is near 0.
 
 Real-number model
@@ -1720,3 +1728,14 @@ often misses and the 12 mV one follows. Those searches took 4.9 s on average in 
 User time is not repeatable here to better than about a third under eight-way load: commits 8bf02c4
 and 0d348e8 differ only in documents and took 182 and 242 core-minutes on two clean-clone runs, in
 25.3 and 34.1 minutes (the second with nothing else running, load average 0.41 before it).
+
+The five precise inputs and the input decoupling (Precise offset and the source's share) add cost
+that nothing pays for yet. The clean-clone run of f3f22c3 took 228.2 core-minutes in 35.5 minutes on 8
+cores and that of 54393d0, the commit before, 152.8 in 25.1 minutes an hour later on the same machine
+(2026-12-25, both recorded by ``scripts/cputime.py``), but work that f3f22c3 does not touch took 1.3 to
+1.7 times as long in the first run (the logic flow 138 against 83 s, the trim bench 671 against 529 s),
+so the totals do not measure the change. Runs of both circuits side by side at tt put a fast deck at
+385 against 334 s and the core decks of one characterisation at 121 against 115 s, and the precise
+bench converts 13 inputs in place of 8. Scaling 54393d0's benches by those ratios gives about 22
+core-minutes more. Inside the run of f3f22c3 the slowest whole-circuit deck, precise at slow_cold,
+took 607 s, 675 s with its post script, inside half of its 30-minute time-out.

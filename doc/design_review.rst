@@ -9,9 +9,9 @@ findings H1 to H3 follow G6. J4 to J6 came from runs of commit 0d348e8 on a clea
 HOME, and from reading it. G9 came from a reading of the trim's range against the untrimmed spread
 at slow_cold and of DC runs of the core's switches over temperature. F1 to F3 came from runs of
 the built circuit on a clean clone, and their figures are from those runs. K1 came from a run of the
-landed circuit with inputs placed near transitions. Every other figure in a
-failing case below is a hand estimate, not a simulation, unless the last column names a run. Severity is
-*serious* where a row of the specification fails without the fix, and *minor* otherwise.
+landed circuit with inputs placed near transitions. Every other figure in a failing case below is a
+hand estimate, not a simulation, unless the last column names a run. Severity is *serious* where a
+row of the specification fails without the fix, and *minor* otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -206,17 +206,17 @@ failing case below is a hand estimate, not a simulation, unless the last column 
      - The kept design's fast INL with a 50 Ohm source is 0.54 LSB at slow_cold at the nominal sample,
        and the draft notes said the rows held from 50 Ohm to 1 kOhm.
      - serious
-     - No size of one compensation centres both sources at slow_cold and fast_hot (design notes). The
-       row ``fast_inl_50ohm`` stands in ``signoff/pending`` with its figure and the notes say which rows
-       hold for which source.
+     - No size of one compensation centred both sources at slow_cold and fast_hot (design notes). The
+       0.5 pF on vin of K1 makes the two sources give the same transfer, and ``fast_inl_50ohm`` is met
+       since (0.47 LSB at slow_cold).
      - Row ``fast_inl_50ohm``.
    * - H2
      - The precise analog error at fast_hot is 1.34 LSB, so an input placed on the worst transition
        would give a code error of 2, although the 8 known inputs stay within 1.
      - minor
-     - Listed with its figure in ``signoff/pending`` (``precise_analog_error``); the cause is the
-       same gain spread, doubled in precise LSB, and the precise offset at fast_hot.
-     - Row ``precise_analog_error``.
+     - Listed with its figure in ``signoff/pending`` (``precise_analog_error``). The severity was
+       wrong: K1 placed such inputs and mended the offset and the source's share.
+     - Rows ``precise_analog_error`` and ``precise_codes``.
    * - H3
      - Slow_cold, 1 kOhm source, input ramp of 1.08 V/us: the plate lags by 6.8 ns at 0.585 V and by
        1.85 ns at 0.1 V, 0.63 fast LSB apart; the 3.9 kOhm worst on-resistance adds about 1.3 ns. No row

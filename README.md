@@ -37,25 +37,25 @@ compensation and the kit cells around them are schematic with estimated wire loa
 figure below is from transistors with the extracted arrays (marked *ext.*); comparator figures are from
 the schematic (*sch.*), and the linearity rows from the real-number model (*model*), the worst of 8
 mismatch samples at each corner. Unless a line says otherwise the figures come from one clean-clone
-`.ci/run` of commit 89eb6ba on 2026-12-25 (23.6 minutes and 146.5 core-minutes on 8 cores; `lavra_cdac`
-SIGNOFF PASS, `lavra` SIGNOFF OPEN), read from `build/signoff/*/spec/table.md`, `values.csv` and the
+`.ci/run` of commit f3f22c3 on 2026-12-25 (35.5 minutes on 8 cores; `lavra_cdac` SIGNOFF PASS, `lavra`
+SIGNOFF OPEN), read from `build/signoff/*/spec/table.md`, `values.csv` and the
 benches' logs. signoff's table calls the whole-circuit rows "met on the
 schematic", since the configuration is of kind models, but each run's netlist holds the extracted
 arrays. The analog error is the comparator input before the last decision, referred to the input
 through the plate's characterised sampled-to-total capacitance, against its ideal value, in LSB of the
-mode, so it shows the margin that a code error of 1 hides. The source is 1 kOhm; the 50 Ohm figures
-are in the design notes. Rows and plan budgets not yet met are in `signoff/pending`.
+mode, so it shows the margin that a code error of 1 hides. The source is 1 kOhm; the figures with
+50 and 300 Ohm and at the crossings are in the design notes (Precise offset and the source's share). Rows and plan budgets not yet met are in `signoff/pending`.
 
 | Row or figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| fast_codes: largest code error, 16 inputs, 200 MHz (ext.) | at most 1 LSB | 0 | 1 | 1 |
-| fast_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.10 | 0.34 | 0.38 |
-| precise_codes: largest code error, 8 inputs, 100 MHz (ext.) | at most 1 LSB | 1 | 1 | 1 |
-| precise_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.40 | 0.45 | 1.34, **unmet** |
+| fast_codes: largest code error, 16 inputs, 200 MHz (ext.) | at most 1 LSB | 0 | 1 | 0 |
+| fast_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.13 | 0.35 | 0.25 |
+| precise_codes: largest code error, 13 inputs, 100 MHz (ext.) | at most 1 LSB | 1 | 1 | 1 |
+| precise_analog_error: largest analog error, same run (ext.) | at most 0.5 LSB | 0.21 | 0.69, **unmet** | 0.53, **unmet** |
 | modes_typical: fast, precise, fast, with the mode changes (ext.) | at most 1 LSB | 1 | not run (tt row) | not run (tt row) |
 | fast_codes_250 (stretch): 16 inputs, 250 MHz (ext.) | at most 1 LSB | 0 (analog 0.13) | not run (tt row) | not run (tt row) |
-| startup_fast, startup_precise: first code after power-up, 8 first inputs (ext.) | at most 1 LSB | 0 | 0 | 0 |
-| fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 108.9 | 86.3 (printed, tt row) | 139.3 (printed, tt row) |
+| startup_fast, startup_precise: first code after power-up, 8 first inputs (ext.) | at most 1 LSB | 1 (precise, first input 0.67) | 0 | 0 |
+| fast_power: vdda power, 200 MHz (ext.) | at most 150 uW | 113.1 | 89.8 (printed, tt row) | 144.3 (printed, tt row) |
 | comparator_delay: 1 mV through the mux and an array (sch.) | at most 1.2 ns | 0.62 | 0.95 | 0.44 |
 | offset_trimmed: 24 mismatch samples, best code each (sch.) | at most 1.5 mV | 0.74 | 0.67 (1) | 0.88 (1) |
 | offset_untrimmed_sigma (reported, sch.) | none | 3.99 mV | 4.65 mV (1) | 5.01 mV (1) |
@@ -64,20 +64,20 @@ are in the design notes. Rows and plan budgets not yet met are in `signoff/pendi
 | comparator_noise (own row, .noise estimate, sch.) | at most 200 uV | 579, **unmet** | 765, **unmet** | 558, **unmet** |
 | array_fast_dnl: each array's switched weights, 8 mismatch samples (ext.) | at most 0.5 LSB | 0.17 worst | not run (tt row) | not run (tt row) |
 | lavra_cdac DRC, LVS, own rules (LU.b, wide-line space, port labels) | zero, match | 0, match, 0 | | |
-| fast_dnl: model, capacitor and comparator mismatch | at most 0.5 LSB | 0.17 | 0.15 | 0.18 |
-| fast_inl: against full scale, same runs | at most 0.5 LSB | 0.26 | 0.77, **unmet** | 0.50 |
-| fast_inl_50ohm: model characterised with a 50 Ohm source, nominal sample | at most 0.5 LSB | 0.27 | 0.55, **unmet** | 0.35 |
+| fast_dnl: model, capacitor and comparator mismatch | at most 0.5 LSB | 0.18 | 0.17 | 0.20 |
+| fast_inl: against full scale, same runs | at most 0.5 LSB | 0.29 | 0.79, **unmet** | 0.39 |
+| fast_inl_50ohm: model characterised with a 50 Ohm source, nominal sample | at most 0.5 LSB | 0.24 | 0.47 | 0.38 |
 | fast_dnl_50ohm (own row, the array fault's): same runs | at most 0.5 LSB | 0.12 | 0.11 | 0.13 |
-| precise_dnl: same runs | at most 1 LSB | 0.27 | 0.26 | 0.27 |
-| model_agrees_fast: model codes against the fast run's (analog error apart) | at most 1 LSB | 0 (0.15) | 1 (0.19) | 1 (0.21) |
-| model_agrees_precise: model codes against the precise run's (analog error apart) | at most 1 LSB | 1 (0.28) | 1 (0.82) | 0 (0.29) |
+| precise_dnl: same runs | at most 1 LSB | 0.23 | 0.22 | 0.23 |
+| model_agrees_fast: model codes against the fast run's (analog error apart) | at most 1 LSB | 0 (0.03) | 1 (0.24) | 0 (0.06) |
+| model_agrees_precise: model codes against the precise run's (analog error apart) | at most 1 LSB | 1 (0.24) | 1 (0.80) | 1 (0.19) |
 | logic_bench: failed checks of 81350, around the model | 0 | 0 | | |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | |
 | flow_violations, flow_setup_slack, flow_hold_slack: stock flow, slow and fast Liberty, 5% derate | 0, at least 0 ns | 0, 0.546 ns, 0.120 ns | | |
 | flow_setup_slack_250 (own stretch row) | at least 0 ns | 0.046 ns | | |
-| Systematic offset at trim 0, fast bench (bracket width) | none | -1.09 mV (3.44) | -0.49 mV (-2.80) | -0.23 mV (0.16) |
-| Largest comparator input before the last precise decision | none | 5.1 mV | 4.3 mV | 5.0 mV |
-| Plate extremes, fast bench | none | -0.010 to 1.219 V | -0.007 to 1.087 V | -0.013 to 1.331 V |
+| Systematic offset at trim 0, fast bench (bracket width) | none | -0.86 mV (3.51) | -1.00 mV (-3.53) | -1.02 mV (2.80) |
+| Largest comparator input before the last precise decision | none | 5.7 mV | 4.6 mV | 6.2 mV |
+| Plate extremes, fast bench | none | -0.004 to 1.215 V | -0.003 to 1.090 V | -0.005 to 1.326 V |
 
 (1) `make trim-corners` (`signoff sim signoff/lavra.toml trim --corner C --samples 24` at each corner,
 then `scripts/trim_range.py`), run once outside CI on 2026-12-25 on the comparator with 0.28 um trim
@@ -86,7 +86,7 @@ units: signoff draws mismatch samples at the typical corner only.
 The systematic offset of the fast bench is read from the whole circuit's own decisions: it lies above
 the largest comparator input decided 0 and below the smallest decided 1, and the line gives the middle
 of that bracket and its width. A negative width means that no single threshold explains every
-decision. At slow_cold it is -2.80 mV, because the input is read just before the rising edge and the
+decision. At slow_cold it is -3.53 mV, because the input is read just before the rising edge and the
 comparator's own charge moves both inputs during the decision.
 
 The arrays take 11925 square um (`lavra_cdac.area_um2` of the same run; two arrays of 69.8 x 84.2 um with their driver rows, measured on the GDS). Their layout, from
@@ -163,6 +163,8 @@ what it adds and what pays for it. The project does not meet the budget yet, and
 
 | Clean-clone `.ci/run`, empty HOME | Cores | Wall time | User time | Load average before, after |
 |---|---|---|---|---|
+| commit f3f22c3, 2026-12-25, `/usr/bin/python3` first on PATH, nothing else running | 8 | 35.5 min | 228.2 core-minutes | 0.18, 1.40 |
+| commit 54393d0, 2026-12-25, an hour later on the same machine, for comparison | 8 | 25.1 min | 152.8 core-minutes | 0.86, not read |
 | commit 89eb6ba, 2026-12-25, `taskset -c 0,1`, `/usr/bin/python3` (3.13) first on PATH, nothing else running | 2 | 75.4 min | 139.5 core-minutes | 0.08, 1.04 |
 | commit 89eb6ba, 2026-12-25, `/usr/bin/python3` first on PATH, nothing else running | 8 | 23.6 min | 146.5 core-minutes | 0.02, 1.98 |
 | commit 5397a1e, 2026-12-25, `taskset -c 0,1`, `/usr/bin/python3` first on PATH; trim runs on 3 other cores alongside | 2 | 73.3 min | 137.2 core-minutes | 0.80, 1.34 |
@@ -177,10 +179,19 @@ temperature). User time is that of `/usr/bin/time` around `.ci/run`, inside the 
 `scripts/cputime.py record`, which itself ran outside the two cores on the two-core runs; for
 a9b2684 it is the recorder's sum over the run's processes (`time` around the recorder gave 217.9
 and 212.2). The
-budget of user time is missed by 19.5 core-minutes on two cores and by 26.5 on eight, where eight
-simulations at once take more user time each (the model bench's tt sample 1 took 83.4 s on two
-cores and 99.7 s on eight). There is no headroom: the two-core run took 75.4 minutes, 0.4 over the
-budget of 75 and 44.6 inside CI's limit, so any new bench needs a saving first. The nearest is the
+budget of user time is missed on every run. f3f22c3 adds five precise inputs, the 0.5 pF on vin, the
+gated comparator clock and the reference balance (design notes, Precise offset and the source's
+share), but its run and 54393d0's do not measure that: work that f3f22c3 does not touch took 1.3 to
+1.7 times as long in its run (the logic flow 138 against 83 s, the trim bench 671 against 529 s,
+the arrays' DRC 20 against 12 s). Runs of both circuits side by side put the change at about 15%
+more for a fast deck (385 against 334 s at tt) and 5% for the core decks of a characterisation (121
+against 115 s), and the precise bench converts 13 inputs in place of 8. Scaling each bench of
+54393d0's run by those ratios (the start-up and modes runs by the fast deck's) gives about 22
+core-minutes, an estimate, and nothing pays for it yet. On 89eb6ba the budget was missed by 19.5
+core-minutes on two cores and by 26.5 on eight, where eight simulations at once take more user time
+each (the model bench's tt sample 1 took 83.4 s on two cores and 99.7 s on eight). There is no
+headroom: the two-core run of 89eb6ba took 75.4 minutes, 0.4 over the budget of 75 and 44.6 inside
+CI's limit, so any new bench needs a saving first. The nearest is the
 search at trim code 15, whose first window misses with the present step (design notes, Cost of the
 whole check). User time is not repeatable here to better than about a
 third between days (the design notes give two runs of the same circuit at 182 and 242
@@ -235,7 +246,8 @@ in place of 24), the trim search seeks the sign change by false position and bis
 with the latch's residue as a guide, in one ngspice process a code, the capacitances are read
 through a charge probe, the decks' step grows to 500 ps where the circuit is quiet, and the
 start-up runs stop half a period after their code. What adds cost since: the held reads of
-`offset_held`, 4.4 core-minutes on the 8-core run.
+`offset_held`, 4.4 core-minutes on the 8-core run of 89eb6ba, and the five precise inputs and the
+input decoupling of f3f22c3, about 22 core-minutes.
 
 ## Files
 
